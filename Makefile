@@ -1,0 +1,55 @@
+# Groundquiet build and checks
+SIGNOFF ?= signoff
+CONFIG := signoff/groundquiet.toml
+PYTHON ?= python3
+IVERILOG ?= iverilog -g2012 -Wall
+VVP_RUN ?= vvp -n
+NGSPICE ?= ngspice -b
+COUNTER_RTL := rtl/counter.sv
+
+.PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean
+
+all: rtl
+
+rtl: build/rtl/counter_cosim.vvp
+
+build/rtl:
+	mkdir -p $@
+
+# d_cosim loads this; decks under signoff give "$ROOT/build/rtl/counter_cosim.vvp"
+build/rtl/counter_cosim.vvp: $(COUNTER_RTL) rtl/counter_cosim.sv | build/rtl
+	$(IVERILOG) -s counter_cosim -o $@ $^
+
+build/rtl/counter_tb.vvp: $(COUNTER_RTL) tb/counter_tb.sv | build/rtl
+	$(IVERILOG) -s counter_tb -o $@ $^
+
+build/rtl/reset_tb.vvp: $(COUNTER_RTL) tb/reset_tb.sv | build/rtl
+	$(IVERILOG) -s reset_tb -o $@ $^
+
+# the main job: the whole column at the typical corner, printing its codes
+column: rtl
+	$(SIGNOFF) sim $(CONFIG) column --corner tt
+
+logic: logic-bench logic-reset logic-cosim
+
+# last line "failures = N", exit 1 on any failure
+logic-bench: build/rtl/counter_tb.vvp
+	$(VVP_RUN) $<
+
+# last line "unknown_outputs = N", exit 1 on any
+logic-reset: build/rtl/reset_tb.vvp
+	$(VVP_RUN) $<
+
+# exits 1 unless code = 900 and valid = 1; a missing .vvp can hang d_cosim, hence the timeout
+logic-cosim: build/rtl/counter_cosim.vvp
+	timeout 120 $(NGSPICE) tests/cases/cosim_counter.sp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: everything from source, the project's tests, then sign-off whole
+check: rtl logic test
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

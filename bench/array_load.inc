@@ -1,0 +1,32 @@
+* The other 639 columns as a load on the bias lines: gate and wiring capacitance, the triode devices
+* with their preamp outputs behind them on vcm, and the sampling and storage capacitors that az and
+* azo switch onto vaz and vrl. Their drivers are the bench's.
+.subckt array_load az azo vaz vbn vbp vcm vrl vbl vdd vss
+Baz azb vss v={vdd*(1-min(1,max(0,v(az,vss)/vddd)))}
+Bazo azob vss v={vdd*(1-min(1,max(0,v(azo,vss)/vddd)))}
+
+* tail and latch-tail gates
+XMN vss vbn vss vss sg13_lv_nmos w=6u l=6u m=639
+XML vss vbl vss vss sg13_lv_nmos w=6u l=6u m=639
+
+* load gates, and the triode devices to the preamp outputs (150 fF each behind them)
+XMP vdd vbp vdd vdd sg13_lv_pmos w=8u l=4u m=1278
+XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=30u m=1278
+Couts outs vss 192p
+
+* sampling capacitors of the other columns, switched onto vaz during az
+XSA vaz azb gates vdd sg13_lv_pmos w=0.5u l=0.5u m=1278
+Cgates gates vss 1.278n
+
+* latch-side storage nodes, switched onto vrl during azo
+XSR vrl azob lps vdd sg13_lv_pmos w=1u l=0.13u m=1278
+Clps lps vss 80p
+
+* line wiring across the array, 20 pF each
+Cwvaz vaz vss 20p
+Cwvbn vbn vss 20p
+Cwvbp vbp vss 20p
+Cwvcm vcm vss 20p
+Cwvrl vrl vss 20p
+Cwvbl vbl vss 20p
+.ends array_load

@@ -1,0 +1,12 @@
+* Groundquiet core: preamp, output storage and latch (the drawn cell)
+.subckt core inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd vss
+Xpre inp inn outp outn vbn vbp vcm vdd vss preamp
+Xaz outp outn lp ln azo vrl vdd vddd vss azstore
+Xlat lp ln clk dec vbl vdd vddd vss latch
+
+* estimated wire loads, before layout
+Cwop outp vss 3f
+Cwon outn vss 3f
+Cwlp lp vss 2f
+Cwln ln vss 2f
+.ends core

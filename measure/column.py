@@ -1,0 +1,63 @@
+"""Corrected code error of windowed lines, from the counter outputs of a column or transfer deck.
+
+Each line of the deck's log 'line vin=V skipped=N read=T lsb=L' names a line; column.dat holds the
+counter outputs (valid, range_err, code bits c9..c0) as voltages. The counter counts only the steps
+of the window, so the full-ramp code is the counter's raw code plus the skipped steps.
+"""
+import os
+import sys
+
+from measure.waves import MeasureError, level_at, read_records, read_wrdata
+
+BITS = 10
+
+
+def raw_code(waves, when, threshold):
+    code = 0
+    for bit in range(BITS):
+        if level_at(waves["time"], waves[f"c{bit}"], when, threshold):
+            code |= 1 << bit
+    return code
+
+
+def line_results(waves, lines, threshold):
+    results = []
+    for line in lines:
+        for key in ("vin", "skipped", "read", "lsb"):
+            if key not in line:
+                raise MeasureError(f"line record lacks {key}")
+        when = line["read"]
+        raw = raw_code(waves, when, threshold)
+        valid = level_at(waves["time"], waves["valid"], when, threshold)
+        range_err = level_at(waves["time"], waves["range_err"], when, threshold)
+        code = raw + int(round(line["skipped"]))
+        expected = line["vin"] / line["lsb"]
+        error = code - expected if valid and not range_err else float(2 ** BITS)
+        results.append({"vin": line["vin"], "raw": raw, "code": code, "valid": valid,
+                        "range_err": range_err, "error": error})
+    return results
+
+
+def main(folder):
+    waves = read_wrdata(os.path.join(folder, "column.dat"))
+    for name in ["time", "valid", "range_err"] + [f"c{bit}" for bit in range(BITS)]:
+        if name not in waves:
+            raise MeasureError(f"column.dat lacks {name}")
+    lines = read_records(os.path.join(folder, "run.log"), "line")
+    supply = read_records(os.path.join(folder, "run.log"), "levels")[0]
+    if "vddd" not in supply:
+        raise MeasureError("levels record lacks vddd")
+    for result in line_results(waves, lines, supply["vddd"] / 2):
+        print(f"vin_mv = {1000 * result['vin']:g}")
+        print(f"raw_code = {result['raw']}")
+        print(f"valid = {int(result['valid'])}")
+        print(f"range_err = {int(result['range_err'])}")
+        print(f"code_error_lsb = {result['error']:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

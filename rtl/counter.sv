@@ -1,0 +1,108 @@
+// Column counter: az delay, dec sampling, reference-corrected single-slope count
+`timescale 1ns / 1ps
+
+module counter (
+    input  logic       clk,
+    input  logic       rst_n,      // async, active low
+    input  logic       az,         // auto-zero request
+    input  logic       cal,        // reference conversion, 64 clocks
+    input  logic       conv,       // signal conversion
+    input  logic       dec,        // latch decision, settled before the rising edge
+    output logic       azo,        // storage switches: az delayed by 8 clocks
+    output logic       dec_q,      // dec sampled once per clock
+    output logic [9:0] code,       // k_sig - k_ref, clamped to 0..1023
+    output logic       valid,
+    output logic       range_err
+);
+
+    // az delay line
+    // Reset fills it with ones: azo high keeps the storage switches closed from power-up until
+    // 8 clocks after the first falling az, so the stored offset is never taken before auto-zero.
+    logic [7:0] az_sr;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) az_sr <= '1;
+        else        az_sr <= {az_sr[6:0], az};
+    assign azo = az_sr[7];
+
+    // az_sr[0] is az at the previous edge
+    logic az_rise;
+    assign az_rise = az & ~az_sr[0];
+
+    // decision sample
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) dec_q <= 1'b0;
+        else        dec_q <= dec;
+
+    // phase edges
+    // cal_q and conv_q reset high, so a phase already running at reset is never seen to
+    // start: its count is partial and it must not set ref_ok or range_err.
+    logic cal_q, conv_q;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {cal_q, conv_q} <= 2'b11;
+        else        {cal_q, conv_q} <= {cal, conv};
+
+    logic cal_rise, start, phase_end;
+    assign cal_rise  = cal & ~cal_q;
+    assign start     = cal_rise | (conv & ~conv_q);
+    assign phase_end = (~cal & cal_q) | (~conv & conv_q);
+
+    // phase state: run (start seen), armed (dec_q seen low), done (stopped)
+    logic run, armed, done, trip;
+    assign trip = armed & dec_q;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            run   <= 1'b0;
+            armed <= 1'b0;
+            done  <= 1'b0;
+        end else if (start) begin
+            run   <= 1'b1;
+            armed <= 1'b0;      // dec_q here was sampled before the phase
+            done  <= 1'b0;
+        end else if (phase_end) begin
+            run   <= 1'b0;
+        end else if (run) begin
+            armed <= armed | ~dec_q;
+            done  <= done | trip;
+        end
+
+    // 12-bit signed up/down counter
+    // cal counts down from 0, conv up from the held -k_ref (cal and conv never overlap).
+    // Every clock of a phase counts, from its first edge until the edge that sees the trip.
+    // The count holds beyond +-1024 instead of wrapping; the clamp below covers both ends.
+    logic signed [11:0] cnt;
+    logic               count, hold;
+    assign count = start | (run & (cal | conv) & ~done & ~trip);
+    assign hold  = ~cal_rise & (cnt[11] ^ cnt[10]);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                cnt <= '0;
+        else if (count & ~hold)    cnt <= (cal_rise ? 12'sd0 : cnt) + (conv ? 12'sd1 : -12'sd1);
+        else if (cal_rise)         cnt <= '0;
+
+    // clamp to 0..1023
+    assign code = cnt[11] ? 10'd0 : cnt[10] ? 10'd1023 : cnt[9:0];
+
+    // result flags
+    // ref_ok: the held count is a complete -k_ref; each phase end rewrites it, so a conv uses it up
+    logic ref_ok, fail;
+    assign fail = run & phase_end & ~done;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            ref_ok    <= 1'b0;
+            valid     <= 1'b0;
+            range_err <= 1'b0;
+        end else begin
+            if (run & phase_end)
+                ref_ok <= cal_q & done;
+
+            if (run & phase_end & conv_q)
+                valid <= ref_ok;
+            else if (az_rise)
+                valid <= 1'b0;
+
+            range_err <= (range_err & ~az_rise) | fail;
+        end
+
+endmodule

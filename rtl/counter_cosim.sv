@@ -1,0 +1,26 @@
+// Counter for ngspice d_cosim (Icarus): one input vector, one output vector
+`timescale 1ns / 1ps
+
+// d_cosim lists a vector's nodes from the most significant bit down:
+//   inputs  [clk rst_n az cal conv dec]
+//   outputs [azo dec_q code9 .. code0 valid range_err]
+module counter_cosim (
+    input  wire [5:0]  in,
+    output wire [13:0] out
+);
+
+    counter u_counter (
+        .clk       (in[5]),
+        .rst_n     (in[4]),
+        .az        (in[3]),
+        .cal       (in[2]),
+        .conv      (in[1]),
+        .dec       (in[0]),
+        .azo       (out[13]),
+        .dec_q     (out[12]),
+        .code      (out[11:2]),
+        .valid     (out[1]),
+        .range_err (out[0])
+    );
+
+endmodule

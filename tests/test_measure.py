@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from measure import column, decision
+from measure.waves import MeasureError, read_records, read_wrdata
+
+PERIOD = 50e-9
+VDDD = 1.2
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def counter_outputs(time, code, valid_from, range_err=False):
+    columns = {"time": time}
+    valid = np.where(time >= valid_from, VDDD, 0.0)
+    columns["valid"] = valid
+    columns["range_err"] = np.full_like(time, VDDD if range_err else 0.0)
+    for bit in range(10):
+        columns[f"c{bit}"] = np.where((time >= valid_from) & bool(code >> bit & 1), VDDD, 0.0)
+    return columns
+
+
+def write_column_case(folder, code, skipped, vin, range_err=False):
+    time = np.linspace(0, 10e-6, 2001)
+    write_wrdata(folder / "column.dat", counter_outputs(time, code, 8e-6, range_err))
+    (folder / "run.log").write_text(
+        f"levels vddd={VDDD}\n"
+        f"line vin={vin} skipped={skipped} read=9e-06 lsb=0.0005\n")
+
+
+def test_known_window_gives_known_code(tmp_path, capsys):
+    # 450 mV: 884 skipped steps plus 16 counted ones is code 900, no error
+    write_column_case(tmp_path, 16, 884, 0.45)
+    column.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "raw_code = 16" in out
+    assert "code_error_lsb = 0" in out
+
+
+def test_one_step_late_is_plus_one(tmp_path, capsys):
+    write_column_case(tmp_path, 17, 884, 0.45)
+    column.main(str(tmp_path))
+    assert "code_error_lsb = 1\n" in capsys.readouterr().out
+
+
+def test_range_error_fails_the_line(tmp_path, capsys):
+    write_column_case(tmp_path, 16, 884, 0.45, range_err=True)
+    column.main(str(tmp_path))
+    assert "code_error_lsb = 1024" in capsys.readouterr().out
+
+
+def test_missing_data_fails(tmp_path):
+    (tmp_path / "run.log").write_text("line vin=0.45 skipped=884 read=9e-06 lsb=0.0005\n")
+    with pytest.raises(MeasureError):
+        column.main(str(tmp_path))
+
+
+def test_garbled_data_fails(tmp_path):
+    (tmp_path / "column.dat").write_text("time valid\n0 1.2\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "column.dat")
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "run.log").write_text("line vin=0.45 skipped=eight\n")
+    with pytest.raises(MeasureError):
+        read_records(tmp_path / "run.log", "line")
+
+
+def clock_and_decision(decide_at):
+    time = np.arange(0, 2e-6, 0.5e-9)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDDD, 0.0)
+    dec = np.where(time >= decide_at, VDDD, 0.0)
+    return time, clock, dec
+
+
+def test_delay_ends_on_the_sampling_edge():
+    # decision settles at 712 ns, so the edge at 750 ns takes it; crossing at 431.25 ns
+    time, clock, dec = clock_and_decision(712e-9)
+    edges = decision.rising_edges(time, clock, VDDD / 2)
+    delay = decision.decision_delay(edges, time, dec, VDDD / 2, 431.25e-9, 1.5e-6)
+    assert delay == pytest.approx(750e-9 - 431.25e-9, abs=1e-9)
+
+
+def test_early_decision_is_negative():
+    time, clock, dec = clock_and_decision(300e-9)
+    edges = decision.rising_edges(time, clock, VDDD / 2)
+    delay = decision.decision_delay(edges, time, dec, VDDD / 2, 431.25e-9, 1.5e-6)
+    assert delay < 0
+
+
+def test_worst_supply_variation_in_both_orders():
+    time = np.arange(0, 4e-6, 0.5e-9)
+    current = np.full_like(time, 1e-6)
+    current[(time > 1.0e-6) & (time < 1.1e-6)] = 1.5e-6
+    quiet, busy = 3e-6, 1.05e-6
+    first = decision.supply_variation(time, current, PERIOD, [quiet, busy])
+    second = decision.supply_variation(time, current, PERIOD, [busy, quiet])
+    assert first == pytest.approx(second)
+    # a 0.5 uA bump of 100 ns within the 400 ns window: 0.5 over a mean of 1.125
+    assert first == pytest.approx(100 * 0.5 / 1.125, rel=0.03)
