@@ -52,6 +52,8 @@ Cpix pix 0 1p
 
 * device under test
 Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
+.include circuit/core.spice
+.include circuit/column.spice
 Xcol pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd 0 column
 .include bench/array_load.inc
 Xarr az azo vaz vbn vbp vcm vrl vbl vddb 0 array_load

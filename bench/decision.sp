@@ -35,6 +35,8 @@ Rpix pgen pix 10k
 Cpix pix 0 1p
 
 Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
+.include circuit/core.spice
+.include circuit/column.spice
 Xcol pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd 0 column
 .include bench/array_load.inc
 Xarr az azo vaz vbn vbp vcm vrl vbl vddb 0 array_load

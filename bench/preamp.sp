@@ -22,6 +22,7 @@ Vaz az 0 0
 Vazo azo 0 {vddd}
 Vclk clk 0 {vddd}
 Xsam pix ramp inp inn az vaz vdd vddd 0 sampler
+.include circuit/core.spice
 Xcore inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd 0 core
 
 .control
