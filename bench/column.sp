@@ -1,75 +1,5 @@
 Groundquiet column bench: whole column with bias and counter, from enable, lines of 450 mV then 50 mV
 .option num_threads=1
-
-* schedule, in clocks of 50 ns
-.param tclk=50n lsb=0.5m
-.param vin1=0.45 vin2=0.05 stale=0
-.param a1=140 c1='a1+20' s1='c1+98' nw=80
-.param l2='s1+nw+4' a2='l2+20' c2='a2+20' s2='c2+98' tend='(s2+nw+8)*tclk'
-.param w1='vin1/lsb-16' w2='vin2/lsb-16'
-.param r0=0.6 p0=0.9
-.csparam tclk={tclk} lsb={lsb} vin1={vin1} vin2={vin2} w1={w1} w2={w2} s1={s1} s2={s2} nw={nw} tend={tend} vdigital={vddd}
-
-* ramp and pixel shapes: stair() steps once per clock with 1 ns edges, slew() is a linear move
-.func slew(u,n) {min(1,max(0,u/n))}
-.func stair(u) {u<0 ? 0 : floor(u)+min(1,(u-floor(u))/0.02)}
-
-* supplies: column, bias and counter each on their own sources
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
-Vddb vddb 0 {vdd}
-
-* clock: 20 MHz from 1 kOhm with 1 ns edges
-Vclk clks 0 pulse(0 {vddd} 0 1n 1n 24n 50n)
-Rclk clks clk 1k
-
-* controls at vddd levels, edges at falling clock edges
-Ben ens 0 v={vddd*slew(time-100n,1n)}
-Brst rsts 0 v={vddd*slew(time-300n,1n)}
-Baz azs 0 v={vddd*(1-slew(time/tclk-a1-0.5,0.02)+slew(time/tclk-l2-0.5,0.02)-slew(time/tclk-a2-0.5,0.02))}
-Bcal cals 0 v={vddd*(slew(time/tclk-c1-0.5,0.02)-slew(time/tclk-c1-64.5,0.02)+slew(time/tclk-c2-0.5,0.02)-slew(time/tclk-c2-64.5,0.02))}
-Bconv convs 0 v={vddd*(slew(time/tclk-s1-0.5,0.02)-slew(time/tclk-s1-nw-0.5,0.02)+slew(time/tclk-s2-0.5,0.02)-slew(time/tclk-s2-nw-0.5,0.02))}
-Ren ens en 1k
-Raz azs az 1k
-
-* ramp generator: 2 kOhm onto the 5 pF line, in LSB above the auto-zero level; with stale=1 the
-* ramp waits 8 steps below until cal starts, so the latch still says high when cal rises
-Bramp rgen 0 v={r0+lsb*(
-+ 32*(1-stale)*(slew(time/tclk-a1-10,2)+slew(time/tclk-a2-10,2))
-+ + (32+8*stale)*stale*(slew(time/tclk-c1-0.5,0.4)+slew(time/tclk-c2-0.5,0.4))
-+ - 8*stale*(slew(time/tclk-a1-10,2)+slew(time/tclk-a2-10,2))
-+ - min(64,stair(time/tclk-c1-1)) + 64*slew(time/tclk-c1-66,2) - w1*slew(time/tclk-c1-70,20)
-+ - min(nw,stair(time/tclk-s1-1)) + (w1+nw-32)*slew(time/tclk-l2-0.5,2)
-+ - min(64,stair(time/tclk-c2-1)) + 64*slew(time/tclk-c2-66,2) - w2*slew(time/tclk-c2-70,20)
-+ - min(nw,stair(time/tclk-s2-1)))}
-Rramp rgen ramp 2k
-Cramp ramp 0 5p
-
-* pixel: source follower stand-in, 10 kOhm on 1 pF
-Bpix pgen 0 v={p0-vin1*slew(time/tclk-c1-67,1)+vin1*slew(time/tclk-l2-0.5,1)-vin2*slew(time/tclk-c2-67,1)}
-Rpix pgen pix 10k
-Cpix pix 0 1p
-
-* device under test
-Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
-.include circuit/core.spice
-.include circuit/column.spice
-Xcol pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd 0 column
-.include bench/array_load.inc
-Xarr az azo vaz vbn vbp vcm vrl vbl vddb 0 array_load
-
-* counter in Icarus through d_cosim
-.include bench/counter_cosim.inc
-
-.control
-tran 1n $&tend
-echo "levels vddd=$&vdigital"
-let read1 = (s1 + nw + 3)*tclk
-let read2 = (s2 + nw + 3)*tclk
-echo "line vin=$&vin1 skipped=$&w1 read=$&read1 lsb=$&lsb"
-echo "line vin=$&vin2 skipped=$&w2 read=$&read2 lsb=$&lsb"
-set wr_singlescale
-set wr_vecnames
-wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo)
-.endc
+.param vin1=0.45 vin2=0.05 wait=0 lines=2
+.include bench/line.inc
 .end

@@ -1,0 +1,52 @@
+Groundquiet offset bench: residual input offset after analog auto-zero, before digital correction
+.option num_threads=1
+
+* bias and column from their operating point; az until 1.5 us, azo 8 clocks later, then the ramp
+* sweeps 8 mV either side of its auto-zero level at about the real slope, down and back up
+.param tclk=50n r0=0.6 p0=0.9 span=8m sweep=1.3u taz=1.5u
+.csparam taz={taz} t1={taz+8*tclk+200n} sweep={sweep} span={span} vdigital={vddd}
+.func slew(u,n) {min(1,max(0,u/n))}
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vddb vddb 0 {vdd}
+Ven en 0 {vddd}
+
+Vclk clks 0 pulse(0 {vddd} 0 1n 1n 24n 50n)
+Rclk clks clk 1k
+Baz azs 0 v={vddd*(1-slew(time-taz-25n,1n))}
+Bazo azos 0 v={vddd*(1-slew(time-taz-8*tclk-25n,1n))}
+Raz azs az 1k
+Razo azos azo 1k
+
+Bramp rgen 0 v={r0+span*(slew(time-taz-8*tclk-100n,100n)
++ -2*slew(time-taz-8*tclk-200n,sweep)+2*slew(time-taz-8*tclk-200n-sweep,sweep))}
+Rramp rgen ramp 2k
+Cramp ramp 0 5p
+Vpix pgen 0 {p0}
+Rpix pgen pix 10k
+Cpix pix 0 1p
+
+Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
+.include circuit/core.spice
+.include circuit/column.spice
+Xcol pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd 0 column
+.include bench/array_load.inc
+Xarr az azo vaz vbn vbp vcm vrl vbl vddb 0 array_load
+Cdec dec 0 10f
+
+.control
+let tstop = t1 + 2*sweep + 100n
+tran 1n $&tstop
+meas tran rest find v(ramp) at=$&taz
+let half = vdigital/2
+meas tran tdown when v(dec)=$&half rise=1 from=$&t1
+meas tran tup when v(dec)=$&half fall=1 from=$&t1
+meas tran vdown find v(ramp) at=tdown
+meas tran vup find v(ramp) at=tup
+let residual_mv = 1000*((vdown + vup)/2 - rest)
+let hysteresis_mv = 1000*(vup - vdown)
+echo "residual_mv = $&residual_mv"
+echo "sweep_split_mv = $&hysteresis_mv"
+.endc
+.end
