@@ -5,13 +5,15 @@
 Baz azb vss v={vdd*(1-min(1,max(0,v(az,vss)/vddd)))}
 Bazo azob vss v={vdd*(1-min(1,max(0,v(azo,vss)/vddd)))}
 
-* tail and latch-tail gates
-XMN vss vbn vss vss sg13_lv_nmos w=6u l=6u m=639
+* latch tail and hold-foot gates; the preamp's tail gate is local, so vbn carries wiring only
 XML vss vbl vss vss sg13_lv_nmos w=6u l=6u m=639
+XMLF vss vbl vss vss sg13_lv_nmos w=3u l=6u m=1278
 
-* load gates, and the triode devices to the preamp outputs (150 fF each behind them)
+* load gates (two loads, the cascode-gate source and the tail reference: 19 um at l=4u a column),
+* and the triode devices to the preamp outputs (150 fF each behind them)
 XMP vdd vbp vdd vdd sg13_lv_pmos w=8u l=4u m=1278
-XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=30u m=1278
+XMPX vdd vbp vdd vdd sg13_lv_pmos w=3u l=4u m=639
+XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=23u m=1278
 Couts outs vss 192p
 
 * sampling capacitors of the other columns, switched onto vaz during az

@@ -31,6 +31,7 @@ let k = 0
 foreach d 0 0.53
   alterparam dcm=$d
   reset
+  save all @n.xcore.xpre.xm3.nsg13_lv_pmos[ids] @n.xcore.xpre.xm4.nsg13_lv_pmos[ids] @n.xcore.xpre.xmpb.nsg13_lv_pmos[ids] @n.xcore.xpre.xmd.nsg13_lv_pmos[ids] @n.xcore.xpre.xmp.nsg13_lv_pmos[ids] @n.xcore.xpre.xmb.nsg13_lv_pmos[ids]
   dc Vdp -2m 2m 2m
   let vo = v(xcore.outp)-v(xcore.outn)
   let gv = (vo[2]-vo[0])/4m
@@ -41,6 +42,14 @@ foreach d 0 0.53
   echo "gain = $&gv"
   echo "out_cm = $&ocm"
   echo "tail_v = $&vt"
+  let ipre = 0
+  let ipre = ipre + 1e6*@n.xcore.xpre.xm3.nsg13_lv_pmos[ids][1]
+  let ipre = ipre + 1e6*@n.xcore.xpre.xm4.nsg13_lv_pmos[ids][1]
+  let ipre = ipre + 1e6*@n.xcore.xpre.xmpb.nsg13_lv_pmos[ids][1]
+  let ipre = ipre + 1e6*@n.xcore.xpre.xmd.nsg13_lv_pmos[ids][1]
+  let ipre = ipre + 1e6*@n.xcore.xpre.xmp.nsg13_lv_pmos[ids][1]
+  let ipre = ipre + 1e6*@n.xcore.xpre.xmb.nsg13_lv_pmos[ids][1]
+  echo "supply_ua = $&ipre"
   let k = k + 1
 end
 let flat = 100*abs(g[1]-g[0])/g[0]

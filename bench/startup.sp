@@ -28,7 +28,7 @@ Cwn1 vbn1 0 10p
 Cwl1 vbl1 0 10p
 Cwp1 vbp1 0 10p
 * vcm: 1280 triode devices (preamp XM5, XM6), each onto about 150 fF of preamp output
-XAC1 vcm1 0 pc1 vc1 sg13_lv_pmos w=0.5u l=30u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAC1 vcm1 0 pc1 vc1 sg13_lv_pmos w=0.5u l=23u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cpc1 pc1 0 190p
 Cwc1 vcm1 0 20p
 * vaz: 1280 sampling capacitors through the az switches, closed from en
@@ -62,7 +62,7 @@ XAL2 po2 vbp2 vc2 vc2 sg13_lv_pmos w=8u l=4u ng=1 m=1280 as=2.72p ad=2.72p ps=16
 Cwn2 vbn2 0 10p
 Cwl2 vbl2 0 10p
 Cwp2 vbp2 0 10p
-XAC2 vcm2 0 pc2 vc2 sg13_lv_pmos w=0.5u l=30u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAC2 vcm2 0 pc2 vc2 sg13_lv_pmos w=0.5u l=23u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cpc2 pc2 0 190p
 Cwc2 vcm2 0 20p
 * switches closed from the start; the array nodes start discharged

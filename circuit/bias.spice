@@ -45,16 +45,19 @@ XON4 vcn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XON5 vc2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_core
 
-* Reference levels: sref = vdd - 0.43 V (vcm less 0.25 V), vrlr = 0.59 V
+* Reference levels: sref = vdd - 0.43 V (vcm less 0.25 V), saz = sref - 0.05 V, vrlr = 0.59 V
 * drops on rppd with a 30% share of rhigh: cancels the core current's corner spread
-.subckt bias_ref vdd vss pb vbr vcn sref vrlr
+.subckt bias_ref vdd vss pb vbr vcn sref saz vrlr
 XRA1 vdd ra vss rppd w=0.5u l=76.7u
 XRA2 ra vcmr vss rhigh w=0.5u l=6.25u
 XRB1 vcmr rb vss rppd w=0.5u l=108.6u
 XRB2 rb sref vss rhigh w=0.5u l=8.9u
+* a fifth of RB: the pair's cascodes need 0.05 V more below vcm at the top of the range
+XRC1 sref rc vss rppd w=0.5u l=21.72u
+XRC2 rc saz vss rhigh w=0.5u l=1.78u
 * two tail units, low drain
 XKS ks vbr vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-XKSC sref vcn ks vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XKSC saz vcn ks vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * vrl level
 XPL vrlr pb vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XRL1 vrlr rl vss rppd w=0.5u l=260u
@@ -88,8 +91,8 @@ XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * vaz driver: holds a pair replica's source at sref while the replica carries the pair's current
 .subckt bias_azbuf vdd vss nb vbr en enb ref fb out
-* replica: four pair devices on two tail units, at the tail's own drain level at auto-zero
-XMR vdd fb sr vss sg13_lv_nmos w=32u l=2u ng=8 as=5.44p ad=6.08p ps=42.72u pd=33.52u
+* replica: four pair devices (1 um fingers, as the pair) on two tail units, at the tail's own level at auto-zero
+XMR vdd fb sr vss sg13_lv_nmos w=32u l=2u ng=32 as=5.44p ad=6.08p ps=42.72u pd=33.52u
 XKR sr vbr vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 * first stage, 12 uA tail
 XT tl nb vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
@@ -130,7 +133,7 @@ XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * The bias: one for 640 columns
 .subckt bias en vdd vss vaz vbn vbp vcm vrl vbl
 XC en vdd vss pb nb enb vbr vcn vc2 bias_core
-XR vdd vss pb vbr vcn sref vrlr bias_ref
+XR vdd vss pb vbr vcn sref saz vrlr bias_ref
 
 * vbn: 16 tail units (24 uA, 16 times the column's gm on 150 pF of line) as a low-drain diode
 XPN vbn pb vdd vdd sg13_lv_pmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
@@ -157,7 +160,7 @@ XKCC vcp vcn kc vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=1
 
 * buffered levels
 XCM vdd vss nb vbr vcn en enb sref vcm vcm bias_cmbuf
-XAZ vdd vss nb vbr en enb sref vaz vaz bias_azbuf
+XAZ vdd vss nb vbr en enb saz vaz vaz bias_azbuf
 XRL vdd vss nb en enb vrlr vrl vrl bias_rlbuf
 
 * en low: lines parked off

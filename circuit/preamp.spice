@@ -1,19 +1,52 @@
-* Groundquiet preamp: NMOS pair, PMOS current-source loads, triode common-mode devices
+* Groundquiet preamp: cascoded NMOS pair, PMOS current-source loads, triode common-mode devices
 .subckt preamp inp inn outp outn vbn vbp vcm vdd vss
+* vbn is not used: the tail's gate vt is set locally, so the pair carries the loads' current at any input level
 
-* tail, 1.5 uA; long so the current holds down to 0.12 V at the bottom of the input range
-XMT tail vbn vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* input pair, weak inversion at 0.86 uA each; 16 um2 each keeps 3 sigma offset under 3 mV
+* 1 um fingers, as the replica pair
+XM1 x1 inp tail vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
+XM2 x2 inn tail vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
 
-* input pair, weak inversion at 0.75 uA each; 16 um2 each keeps 3 sigma offset under 3 mV
-XM1 outn inp tail vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.52p ps=10.68u pd=8.38u
-XM2 outp inn tail vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=1.52p ps=10.68u pd=8.38u
+* cascodes: hide the pair's drain conductance, which moved the gain by 19% over the input range
+* wide for a low vgs: the pair keeps 0.13 V at the top of the range at ss, -20 C, 1.08 V
+XM1C outn cg x1 vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u
+XM2C outp cg x2 vss sg13_lv_nmos w=32u l=1u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u
+* cascode gate one PMOS vsg above the tail, so the pair's drain follows the input level
+* own well; dense, for a vsg that leaves the pair about 0.14 V
+XMPF vss tail cg cg sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.11 uA
+XMPB cg vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* loads, 0.75 uA each from vbp; wide so they stay saturated with 0.18 V across them
-XM3 outp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4 outn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* loads, 0.86 uA each from vbp; wide so they stay saturated with 0.18 V across them
+XM3 outp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
+XM4 outn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
 
 * triode devices to vcm: they set the gain (gm over their conductance) and the output common mode
-XM5 outp vss vcm vdd sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 23 um long: gain 13 at tt once the cascodes remove the pair's conductance
+XM5 outp vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail, 1.7 uA; its gate is regulated, since DIBL alone moved its current 23% over the range
+* 0.75 um fingers, as the replica tail
+XMT tail vt vss vss sg13_lv_nmos w=6u l=6u ng=8 as=1.28p ad=1.02p ps=10.9u pd=8.72u
+
+* tail regulation: a 1/8 replica of pair and tail at the tail's own voltage, its current held to 2 x 1/4 load
+* replica tail, one finger of the tail
+XMR rt vt vss vss sg13_lv_nmos w=0.75u l=6u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* replica pair, one finger from each side, at the pair's density: rt sits at the tail's level
+XRA rd inp rt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRB rd inn rt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* replica cascode, at the cascodes' density: the replica pair's drain at the pair's
+XRC d cg rd vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+* sense diode; wide so d stays above the replica cascode at ss
+XMD d d vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.1u pd=21.4u
+* 1:1 mirrors
+XMP q d vdd vdd sg13_lv_pmos w=16u l=1u ng=16 as=3.06p ad=2.72p ps=24.1u pd=21.4u
+XMQD q q vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ vt q vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reference, a quarter of a load: vt settles where the replica carries it, the tail 8 times it
+XMB vt vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+* vt integrates the difference; 0.3 pF sets the loop's unity gain near 0.9 MHz, 80 deg
+XCV vt vss cap_cmim w=14u l=14u
 
 .ends preamp

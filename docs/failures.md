@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry says what was seen, why, what was changed and which run showed it. Runs named
+`signoff sim signoff/groundquiet.toml BENCH --corner C` are schematic simulations.
+
+## Preamp gain halves at the top of the input range
+Seen: gain 6.49 with the inputs at vaz and 13.35 with them 0.53 V lower, output common mode 0.847 V
+instead of about 1.02 V at the top (`signoff sim ... preamp --corner tt`).
+Cause: the 6u/6u tail carries about 23% more current at 0.77 V than at 0.15 V (DIBL, seen in a scratch
+DC sweep at tt: 1.44 to 1.84 uA from 0.12 to 0.8 V), and the fixed PMOS loads send the difference
+through the triode devices, which pulls the outputs down and squeezes the pair's Vds; the pair's own
+drain conductance at 0.28 V adds about 19% even with ideal sources. Stacking two or three tail
+devices in series only brought the variation to 14% and 10%.
+Fix: see the preamp entry below once it lands; until then the row preamp_gain stays pending.
+
+## ngspice `>` in a control block is a redirection
+Seen: `let code = code + (v(c0)[...] > 0.6)` failed and left empty files named `0.6` and `0.6)` in the
+project root. Cause: control lines treat `>` as output redirection. Fix: compare with `gt`.
+Run: the first `ngspice -b tests/cases/cosim_counter.sp`.
+
+## A missing .vvp hangs d_cosim
+Seen: "Unable to open input file", then ngspice waits forever (8 of 9 runs). Cause: Icarus fails to
+load the file and ngspice does not abort. Fix: the make rule depends on the .vvp and runs ngspice under
+`timeout`; `make check` builds the .vvp before sign-off. Run: the demo deck pointed at a missing file.
+
+## Counter bench missed a reset check, and two planted counter bugs passed it
+Seen: "reset: azo got 0", and a counter that skipped a phase's first edge, or also counted the trip
+edge, still passed. Cause: a variable initialised to 0 gave no falling edge at time 0, a check took an
+`int` that turned X into 0, and both planted bugs shift the reference and signal counts alike.
+Fix: reset asserted at 1 ns, 4-state compares, and the bench now checks the held reference count
+(-38 for a trip at 37). Run: `make logic-bench` with each planted bug.
+
+## Latch stage 2 stuck at mid-rail, then failed to complete a flip
+Seen: the stage-2 high node sat near 0.56 V and vddd drew 3.8 uA; later, qb rose 20 ns after the
+falling clock edge but q was still high when reset began, and the latch fell back.
+Cause: the set devices sat under a shared diode-connected PMOS, so the latch node could not rise above
+that diode; then slow stage-1 nodes and one shared 0.375 uA foot starved the falling side.
+Fix: set devices straight to vddd, loads cut to 2u/0.5u, set devices 0.3u/0.6u, one 0.75 uA foot
+per side. Run: `signoff sim ... latch --corner tt`, first three versions.
+
+## Bias core current followed vdd, and its reference drops were 35% large
+Seen: +3.7% core current per 100 mV of vdd; reference drops 35% too large; loads 2.8% high at ff_hot.
+Cause: DIBL in L = 1 um devices at about 0.8 V drain against 0.26 V on their diode, and a sink cascode
+in saturation while the reference's ran in triode. Fix: cascodes that give each mirror its diode's
+drain level; now about 0.5% per 100 mV and -0.7% on the loads at ff_hot. Run: scratch DC sweeps,
+tt and ff_hot.
+
+## Bias start-up kicker stayed partly on
+Seen: the start-up node sat at 0.19 V once the core ran in weak inversion. Cause: the sense device was
+too weak against its pull-up. Fix: sense device sized as the core's NMOS unit (now 0.03 V). Run:
+scratch core transient at tt.
+
+## vaz settled in 6.3 us after enable, and the vcm loop had 51 deg
+Seen: vaz settled in 6.3 us after en and 8.8 us after a supply ramp; the first vcm loop had 51 deg of
+phase margin. Cause: the vaz driver crossed unity gain at 81 kHz with 1.3 nF on the line; the vcm
+loop's compensation zero was too low. Fix: vaz first stage and output current doubled; vcm zero
+resistor 2.6 to 15.6 kOhm with 5.4 pF. Now 3.2 and 3.4 us, and 79 to 91 deg. Runs: `startup` and
+`cmloop` at every corner.
+
+## Multi-line .func calling another .func failed
+Seen: "no such function 'slew'" at the ramp source of the column deck. Cause: ngspice did not resolve a
+.func used inside another multi-line .func. Fix: the ramp is written out as one expression of slew()
+and stair() terms. Run: the first scratch column deck at tt.
