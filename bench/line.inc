@@ -70,5 +70,5 @@ if lines > 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo)
+wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo) v(ramp) v(pix) v(xcol.xcore.outp) v(xcol.xcore.outn) v(vaz) v(vcm)
 .endc

@@ -1,0 +1,76 @@
+"""Datasheet plots from the latest schematic runs at tt (make plots).
+
+Reads the column and decision runs that `signoff sim ... --corner tt` leaves under build/, and writes
+docs/column_line.png and docs/decision_delay.png.
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import decision  # noqa: E402
+from measure.waves import read_records, read_wrdata  # noqa: E402
+
+RUNS = "build/signoff/groundquiet.sim.{bench}/spec/{bench}/tt"
+
+
+def column_line(out):
+    folder = RUNS.format(bench="column")
+    waves = read_wrdata(os.path.join(folder, "column.dat"))
+    lines = read_records(os.path.join(folder, "run.log"), "line")
+    time = waves["time"] * 1e6
+    end = lines[0]["read"] * 1e6
+    mask = (time > 6.5) & (time < end)
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    ramp = waves["ramp"] - np.interp(6.9, time, waves["ramp"])
+    pix = waves["pix"] - np.interp(6.9, time, waves["pix"])
+    axes[0].plot(time[mask], 1e3 * ramp[mask], label="ramp line")
+    axes[0].plot(time[mask], 1e3 * pix[mask], label="pixel")
+    axes[0].set_ylabel("since auto-zero (mV)")
+    axes[0].legend(loc="lower left")
+    diff = waves["xcol.xcore.outp"] - waves["xcol.xcore.outn"]
+    axes[1].plot(time[mask], 1e3 * diff[mask])
+    axes[1].set_ylabel("outp - outn (mV)")
+    axes[1].set_ylim(-150, 150)
+    axes[2].plot(time[mask], waves["azo"][mask], label="azo")
+    axes[2].plot(time[mask], waves["dec_q"][mask] + 0.02, label="dec_q")
+    axes[2].set_ylabel("V")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(loc="center left")
+    figure.suptitle("Column at tt, 450 mV line: reference then windowed signal conversion (schematic)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def decision_delays(out):
+    folder = RUNS.format(bench="decision")
+    waves = read_wrdata(os.path.join(folder, "decision.dat"))
+    crossings = read_records(os.path.join(folder, "run.log"), "crossing")
+    levels = read_records(os.path.join(folder, "run.log"), "levels")[0]
+    edges = decision.rising_edges(waves["time"], waves["clk"], levels["vddd"] / 2)
+    phases, delays = [], []
+    for number, crossing in enumerate(crossings):
+        delay = decision.decision_delay(edges, waves["time"], waves["dec"], levels["vddd"] / 2,
+                                        crossing["at"], crossing["end"])
+        phases.append(number / len(crossings))
+        delays.append(1e9 * delay)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(phases, delays, "o-")
+    axis.set_xlabel("crossing phase within the clock period")
+    axis.set_ylabel("delay to dec_q (ns)")
+    axis.set_ylim(0, 520)
+    axis.axhline(500, color="red", linestyle="--", label="limit")
+    axis.legend()
+    axis.set_title("Decision delay at tt, 8 crossings (schematic)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    column_line("docs/column_line.png")
+    decision_delays("docs/decision_delay.png")
