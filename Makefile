@@ -7,7 +7,7 @@ VVP_RUN ?= vvp -n
 NGSPICE ?= ngspice -b
 COUNTER_RTL := rtl/counter.sv
 
-.PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean
+.PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean plots
 
 all: rtl
 
@@ -53,3 +53,7 @@ check: rtl logic test
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) docs/plots.py

@@ -1,6 +1,8 @@
 Groundquiet common-mode loops: the vcm regulator with the array's load, and the preamp's tail regulation
 * with its real load, at both ends of the input range; the array's mismatch current on vcm
 .option num_threads=1
+* 1 Tohm from every node to ground: without it some runs stopped with timestep too small
+.option rshunt=1e12
 
 Vb vb 0 {vdd}
 Vc vc 0 {vdd}

@@ -1,5 +1,7 @@
 Groundquiet decision bench: 8 crossings spread over one clock period, at the real ramp slope
 .option num_threads=1
+* 1 Tohm from every node to ground: without it some runs stopped with timestep too small
+.option rshunt=1e12
 
 .param tclk=50n lsb=0.5m a=140 b='a+14' span=30
 .csparam tclk={tclk} b={b} span={span} vsupply={vdd} vdigital={vddd}

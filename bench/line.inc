@@ -1,4 +1,6 @@
 * Windowed lines through the whole column: bias from enable, array loads, counter in d_cosim
+* 1 Tohm from every node to ground: without it some runs stopped with timestep too small
+.option rshunt=1e12
 
 * schedule, in clocks of 50 ns; the including deck sets vin1, vin2, wait and lines
 .param tclk=50n lsb=0.5m

@@ -1,5 +1,7 @@
 Groundquiet offset bench: residual input offset after analog auto-zero, before digital correction
 .option num_threads=1
+* 1 Tohm from every node to ground: without it some runs stopped with timestep too small
+.option rshunt=1e12
 
 * bias and column from their operating point; az until 1.5 us, azo 8 clocks later, then the ramp
 * sweeps 8 mV either side of its auto-zero level at about the real slope, down and back up

@@ -1,7 +1,7 @@
-"""Datasheet plots from the latest schematic runs at tt (make plots).
+"""Datasheet plots from the schematic runs at tt of the last `signoff run` (make plots).
 
-Reads the column and decision runs that `signoff sim ... --corner tt` leaves under build/, and writes
-docs/column_line.png and docs/decision_delay.png.
+Reads the column and decision runs under build/signoff/groundquiet/spec and writes
+docs/column_line.png and docs/decision_delay.png. Generated files: rerun after a design change.
 """
 import os
 import sys
@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import decision  # noqa: E402
 from measure.waves import read_records, read_wrdata  # noqa: E402
 
-RUNS = "build/signoff/groundquiet.sim.{bench}/spec/{bench}/tt"
+RUNS = "build/signoff/groundquiet/spec/{bench}/tt"
 
 
 def column_line(out):

@@ -11,7 +11,23 @@ DC sweep at tt: 1.44 to 1.84 uA from 0.12 to 0.8 V), and the fixed PMOS loads se
 through the triode devices, which pulls the outputs down and squeezes the pair's Vds; the pair's own
 drain conductance at 0.28 V adds about 19% even with ideal sources. Stacking two or three tail
 devices in series only brought the variation to 14% and 10%.
-Fix: see the preamp entry below once it lands; until then the row preamp_gain stays pending.
+Fix: cascodes on the pair drains, with their gate one PMOS Vsg above the tail, so the pair's Vds no
+longer follows the input level; and the tail's gate regulated by a 1/8 replica of pair and tail at the
+tail's own voltage, whose current is held to a quarter of a load, so the pair carries the loads'
+current at any input level. Gain now 12.98/12.98 (tt), 14.95/14.88 (ss_cold), 10.99/11.00 (ff_hot),
+flat to 0.03%, 0.49% and 0.02% (`signoff sim ... preamp` at each corner).
+
+## Preamp redesign: replica widths, replica drain and the tail loop's margin
+Seen: with the first regulated tail the gain fell to 0.01; then the flatness was 13% at ss_cold; the
+first cascodes left a flatness of 43% at tt; the tail loop had 50 deg of phase margin.
+Cause: a 0.75 um replica tail needed a much higher gate voltage than the 6 um fingers of the real
+tail; the replica pair's drain sat at 0.66 V against the pair's 0.26 V, so DIBL put the replica 8 mV
+off at the bottom of the range, where the tail has 0.065 V; the follower's Vsg left the pair only
+0.05 V at the top; poles near 3.7 MHz at the sense diode and the NMOS mirror.
+Fix: equal finger widths in replica and tail, a replica cascode on the cascode gate and a vaz 40 mV
+lower, a denser follower (1u/4u) and wider cascodes (about 0.14 V for the pair), smaller mirror
+devices (1u/4u) and 0.3 pF at the tail gate (80 deg). Runs: scratch preamp and loop decks at tt,
+ss_cold and ff_hot, then `signoff sim ... preamp` and `cmloop` at tt.
 
 ## ngspice `>` in a control block is a redirection
 Seen: `let code = code + (v(c0)[...] > 0.6)` failed and left empty files named `0.6` and `0.6)` in the
@@ -61,3 +77,15 @@ resistor 2.6 to 15.6 kOhm with 5.4 pF. Now 3.2 and 3.4 us, and 79 to 91 deg. Run
 Seen: "no such function 'slew'" at the ramp source of the column deck. Cause: ngspice did not resolve a
 .func used inside another multi-line .func. Fix: the ramp is written out as one expression of slew()
 and stair() terms. Run: the first scratch column deck at tt.
+
+## Transient runs stopped with 'timestep too small'
+Seen: the decision deck at tt stopped at 18.85 us (node clk), one offset sample at ff_hot at 2.08 us
+(node az), and the cmloop deck at ff_hot at 0.15 ns (node en), in the first whole sign-off run.
+The cmloop log also showed a singular matrix at the vrl driver's compensation node during the
+operating point. Cause: not traced to one device; the operating point was reached by gmin stepping
+and the runs lost convergence at a clock or control edge. Fix: `.option rshunt=1e12` (1 Tohm from every
+node to ground, far below any current that matters here) in the transient decks; both failing decks
+then ran (`signoff sim ... decision --corner tt`, `cmloop --corner ff_hot`), and the whole sign-off run
+had no such stop. The option first went into the configuration's spice options, where it also reached
+the noise command and added the shunts' thermal noise on the floating gate nodes: input_uvrms read
+1338 uV instead of 270.9 uV. It now stands only in the transient decks.

@@ -10,7 +10,7 @@ corner is named. Items marked open are listed in signoff/pending.
 | R1 window clamps the code | column and transfer benches print raw_code; tests/test_measure.py (known window gives code 900, one step late gives +1) | raw_code 16 on every line at tt (450, 250 and 50 mV); tests pass |
 | R2 stale decision | tb/counter_tb.sv (stale high at cal and conv, no trip, reset mid-line, clamps; `make logic-bench`); column_stale bench, row function_stale_tt | 0 failures; dec was high when cal rose and both lines still gave 0 LSB |
 | R3 noise terms | noise command prints each term and input_uvrms; tests/test_noise.py (kT/C of 1 pF is 64.4 uV) | open: 270.9 uVrms against 200, the latch term (185 uV) and the preamp terms (109 and 131 uV) over the plan |
-| R4 offset at every corner | offset bench, 30 seeds at tt, ss_cold and ff_hot | see the results table in README.md; each corner that misses is in signoff/pending |
+| R4 offset at every corner | offset bench, 30 seeds at tt, ss_cold and ff_hot (row residual_offset) | mean -/+ 3 sigma: -1.63 to 1.67 mV (tt), -1.40 to 1.48 mV (ss_cold), -2.00 to 2.11 mV (ff_hot), within 5 mV |
 | R5 model sees correction errors | model test with a known a_p/a_n mismatch | open: the model is not built yet |
 | R6 Cs ratio at 450 mV | transfer at 450 mV over 30 seeds, a make target outside CI | open: not built yet |
 | R7 fixed vaz | preamp bench at both ends of the range, every corner | gain 12.98/12.98 (tt), 14.95/14.88 (ss_cold), 10.99/11.00 (ff_hot); the supply and temperature crossings are not run yet |
