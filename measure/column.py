@@ -5,9 +5,8 @@ counter outputs (valid, range_err, code bits c9..c0) as voltages. The counter co
 of the window, so the full-ramp code is the counter's raw code plus the skipped steps.
 """
 import os
-import sys
 
-from measure.waves import MeasureError, level_at, read_records, read_wrdata
+from measure.waves import MeasureError, level_at, read_records, read_wrdata, run_in_folder
 
 BITS = 10
 
@@ -56,8 +55,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_in_folder(main)

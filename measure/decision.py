@@ -5,11 +5,10 @@ through the ramp's steps meets the pixel level. The decision is the first rising
 which the latch output is high, the edge where the counter's flop takes it.
 """
 import os
-import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, read_records, read_wrdata
+from measure.waves import MeasureError, read_records, read_wrdata, run_in_folder
 
 
 def rising_edges(time, clock, threshold):
@@ -108,8 +107,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_in_folder(main)

@@ -1,5 +1,7 @@
 """Reading ngspice wrdata files and run logs."""
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -57,3 +59,12 @@ def level_at(time, values, when, threshold):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:g} lies outside the waveform")
     return bool(np.interp(when, time, values) > threshold)
+
+
+def run_in_folder(main):
+    """Run main on the run folder ($SIGNOFF_DIR, or the first argument); any MeasureError exits 1."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
