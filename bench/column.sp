@@ -1,5 +1,5 @@
 Groundquiet column bench: whole column with bias and counter, from enable, lines of 450 mV then 50 mV
 .option num_threads=1
-.param vin1=0.45 vin2=0.05 wait=0 lines=2
+.param vin1=0.45 vin2=0.05 wait=0 lines=2 full=0
 .include bench/line.inc
 .end

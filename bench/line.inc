@@ -2,11 +2,12 @@
 * 1 Tohm from every node to ground: without it some runs stopped with timestep too small
 .option rshunt=1e12
 
-* schedule, in clocks of 50 ns; the including deck sets vin1, vin2, wait and lines
+* schedule, in clocks of 50 ns; the including deck sets vin1, vin2, wait, lines and full
+* (full=1: the first line's signal ramp runs its whole length from +32 steps, not a window)
 .param tclk=50n lsb=0.5m
-.param a1=140 c1='a1+20' s1='c1+98' nw=80
+.param w1='(1-full)*(vin1/lsb-16)' w2='vin2/lsb-16'
+.param a1=140 c1='a1+20' s1='c1+98' nw='vin1/lsb+64-w1'
 .param l2='s1+nw+4' a2='l2+20' c2='a2+20' s2='c2+98' tend='(lines > 1 ? s2 : s1)*tclk+(nw+8)*tclk'
-.param w1='vin1/lsb-16' w2='vin2/lsb-16'
 .param r0=0.6 p0=0.9
 .csparam tclk={tclk} lsb={lsb} vin1={vin1} vin2={vin2} w1={w1} w2={w2} s1={s1} s2={s2} nw={nw} tend={tend} vdigital={vddd} lines={lines}
 

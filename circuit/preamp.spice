@@ -26,6 +26,13 @@ XM4 outn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10
 XM5 outp vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* output clamp, one PMOS Vt either way
+* Without it a large input (the 48 us between pixel transfer and crossing) pulls one output down to
+* the tail; that pair device then sits in triode at Vgs near 0.6 V and draws 1.1 nA of gate current
+* at ff_hot, which drifts its 1 pF gate node by 15 mV over a line.
+XMK1 outn outn outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK2 outp outp outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * tail, 1.7 uA; its gate is regulated, since DIBL alone moved its current 23% over the range
 * 0.75 um fingers, as the replica tail
 XMT tail vt vss vss sg13_lv_nmos w=6u l=6u ng=8 as=1.28p ad=1.02p ps=10.9u pd=8.72u

@@ -74,7 +74,7 @@ and signoff/pending.
        reference conversion.
      - high
      - PMOS switches held at vdd when off; vrl at least 0.55 V.
-     - hold bench at ff_hot (not built yet)
+     - hold bench at ff_hot (row hold_ff_hot)
    * - R12
      - 90 offset runs of 2 minutes and full-length lines take 35 minutes or more.
      - medium
@@ -93,5 +93,7 @@ and signoff/pending.
      - At ff_hot a 20 pA leakage difference on the gate nodes drifts 0.95 mV in the 49 us between the
        reference and the signal crossings at 450 mV; windowed decks and a model without droop hide it.
      - high
-     - Hold budget of 1 pA difference (PMOS switches at vdd when off); droop to enter the model.
-     - transistor run at ff_hot holding the real 50 us at 450 mV, judged to 1.5 LSB (not built yet)
+     - Hold budget of 1 pA difference (PMOS switches at vdd when off); a clamp between the preamp
+       outputs keeps the conducting pair device out of triode, whose gate tunnelling was 1.1 nA at
+       100 C; droop to enter the model.
+     - hold bench at ff_hot (row hold_ff_hot), one 450 mV line with its whole-length signal ramp

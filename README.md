@@ -25,7 +25,7 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 | block | file | content |
 |---|---|---|
 | sampler | circuit/sampler.spice | two 1 pF cap_cmim, PMOS auto-zero switches to vaz, gate driver on vdd |
-| preamp | circuit/preamp.spice | NMOS pair in weak inversion, PMOS current-source loads, triode devices to vcm |
+| preamp | circuit/preamp.spice | cascoded NMOS pair in weak inversion, tail regulated from a replica, PMOS current-source loads, triode devices to vcm, output clamp |
 | azstore | circuit/azstore.spice | two 50 fF storage capacitors, PMOS switches to vrl, driver on vdd |
 | latch | circuit/latch.spice | constant-current stage 1 on vdd with reset, set-reset stage 2 on vddd |
 | bias | circuit/bias.spice | constant-gm core on a kit resistor, start-up, vcm, vaz, vrl drivers |
@@ -55,6 +55,7 @@ unmet rows, with their figures, is signoff/pending.
 | common-mode loops, phase margin (vcm regulator, preamp tail loop) | 45 deg | 79.6 deg (ff_hot) | 79.7 deg | cmloop |
 | bias start-up, after enable and after a supply ramp | 10 us | 3.78 us (ss_cold) | 3.44 us | startup |
 | counter reset test, unknown outputs | 0 | | 0 | reset |
+| one 450 mV line with its whole-length signal ramp, ff_hot only (hold, R11) | within 1.5 LSB | -6 LSB, unmet | | hold |
 
 The figures come from one `signoff run signoff/groundquiet.toml` on the schematic netlists, except
 the noise estimate, which is from `signoff sim signoff/groundquiet.toml noise --corner tt` after the

@@ -89,3 +89,19 @@ then ran (`signoff sim ... decision --corner tt`, `cmloop --corner ff_hot`), and
 had no such stop. The option first went into the configuration's spice options, where it also reached
 the noise command and added the shunts' thermal noise on the floating gate nodes: input_uvrms read
 1338 uV instead of 270.9 uV. It now stands only in the transient decks.
+
+## A whole-length line at ff_hot lost 31 LSB to gate leakage
+Seen: the hold bench (one 450 mV line whose signal ramp runs its whole length, about 50 us between
+the reference and the signal crossings) gave code 869 instead of 900 at ff_hot
+(`signoff sim ... hold --corner ff_hot`), while the windowed lines were within 1 LSB.
+Cause: between the pixel transfer and the crossing the preamp input is far from balance; the preamp
+output on the conducting side fell to the tail, so that pair device sat in triode at Vgs 0.58 V and
+drew 1.1 nA of gate tunnelling current at 100 C (an operating point with the inputs 0.44 V apart:
+1133 pA into the ramp-side gate node against -6 pA on the pixel side). On 1 pF that drifts the
+stored level by tens of mV over a line, and the reference conversion cannot remove it. The windowed
+decks hide it because the ramp jumps close to the crossing within about 1 us.
+Fix: a PMOS clamp between the preamp outputs (one Vt either way), which keeps the conducting pair
+device in saturation; the same operating point now draws 23 pA and -14 pA. Gain and flatness did
+not move at tt (12.98, 0.03%). The remaining difference of about 37 pA is still far above the
+plan's 1 pA hold budget: the hold bench at ff_hot now gives -6 LSB (code 894), unmet and listed in
+signoff/pending.

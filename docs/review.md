@@ -17,7 +17,7 @@ corner is named. Items marked open are listed in signoff/pending.
 | R8 gain flatness | preamp bench, gain_flatness_pct; transfer on the worst-offset seed | flatness 0.03% (tt), 0.49% (ss_cold), 0.02% (ff_hot); the worst-seed transfer is open, not built yet |
 | R9 array load at enable | array loads switched by az and azo in the column, decision and offset decks; startup bench | column from enable meets function_tt; bias settles in 3.43 us (tt) |
 | R10 clock quantization | decision bench, 8 crossings over one clock period; tests/test_measure.py delay cases | delay 138 to 182 ns at tt, mean 160 ns; the model agreement is open (model not built) |
-| R11 hold at ff_hot | hold bench at ff_hot | open: not built yet |
+| R11 hold at ff_hot | hold bench at ff_hot (row hold_ff_hot): one 450 mV line with its whole-length signal ramp | open: -6 LSB (code 894); it was -31 LSB before the preamp output clamp; gate tunnelling of the pair and switch leakage leave about 37 pA between the gate nodes |
 | R12 CI time | .ci/run prints its wall time | see the last line of .ci/run |
 | C1 pair headroom and flatness | preamp bench; a 450 mV transfer run with a 3-sigma preamp offset at every corner | fixed in the preamp (cascodes and a regulated tail, flatness above); the gated 3-sigma transfer run is open, not built yet |
-| C2 leakage over the real 50 us | transistor run at ff_hot holding the real interval at 450 mV, judged to 1.5 LSB; droop in the model | open: not built yet |
+| C2 leakage over the real 50 us | hold bench at ff_hot, judged to 1.5 LSB (row hold_ff_hot); droop in the model | the case held: -31 LSB at first, -6 LSB with the output clamp, still unmet and listed; the model is not built yet |
