@@ -41,25 +41,24 @@ unmet rows, with their figures, is signoff/pending.
 
 | figure | limit | result (worst corner) | tt | bench |
 |---|---|---|---|---|
-| column code error, 450 then 50 mV, from enable | within 1.5 LSB | -1 LSB (ff_hot, 450 mV) | 0, 0 LSB | column |
+| column code error, 450 then 50 mV, from enable | within 1.5 LSB | 0 LSB at every corner | 0, 0 LSB | column |
 | the same with a stale high decision at each cal (R2) | within 1.5 LSB | | 0, 0 LSB | column_stale |
-| transfer error at 50, 250, 450 mV | within 1.5 LSB | -1 LSB (ff_hot, 450 mV) | 0, 0, 0 LSB | transfer |
-| preamp gain at both ends of the input range | 8 to 20 | 10.99 (ff_hot) to 14.95 (ss_cold) | 12.98, 12.98 | preamp |
+| transfer error at 50, 250, 450 mV | within 1.5 LSB | 0 LSB at every corner | 0, 0, 0 LSB | transfer |
+| preamp gain at both ends of the input range | 8 to 20 | 10.91 (ff_hot) to 14.95 (ss_cold) | 12.98, 12.98 | preamp |
 | preamp gain flatness over the range | plan 1% | 0.49% (ss_cold) | 0.03% | preamp |
 | decision delay, worst of 8 crossings | 500 ns | 188 ns (ss_cold) | 182 ns, mean 160 ns | decision |
-| residual offset, mean -/+ 3 sigma of 30 seeds | 5 mV | -2.00 to 2.11 mV (ff_hot) | -1.63 to 1.67 mV | offset |
+| residual offset, mean -/+ 3 sigma of 30 seeds | 5 mV | -2.05 to 1.96 mV (ff_hot) | -1.75 to 1.57 mV | offset |
 | ramp-line disturbance | 100 uV | 22.8 uV (ff_hot) | 21.9 uV | decision |
 | column power, preamp and latch, both supplies | 10 uW | | 4.96 uW | decision |
-| analog supply current variation across a decision | aim 10% | 1.45% (ff_hot) | 0.66% | decision |
-| input-referred noise, estimate (.noise plus kT/C) | 200 uVrms | | 270.9 uVrms, unmet | noise |
+| analog supply current variation across a decision | aim 10% | 1.24% (ff_hot) | 0.52% | decision |
+| input-referred noise, estimate (.noise plus kT/C) | 200 uVrms | | 268.4 uVrms, unmet | noise |
 | common-mode loops, phase margin (vcm regulator, preamp tail loop) | 45 deg | 79.6 deg (ff_hot) | 79.7 deg | cmloop |
-| bias start-up, after enable and after a supply ramp | 10 us | 3.78 us (ss_cold) | 3.44 us | startup |
+| bias start-up, after enable and after a supply ramp | 10 us | 3.78 us (ss_cold) | 3.43 us | startup |
 | counter reset test, unknown outputs | 0 | | 0 | reset |
 | one 450 mV line with its whole-length signal ramp, ff_hot only (hold, R11) | within 1.5 LSB | -6 LSB, unmet | | hold |
 
-The figures come from one `signoff run signoff/groundquiet.toml` on the schematic netlists, except
-the noise estimate, which is from `signoff sim signoff/groundquiet.toml noise --corner tt` after the
-noise command's deck was corrected (docs/failures.md). Offsets are before digital correction; code
+The figures come from one `signoff run signoff/groundquiet.toml` on the schematic netlists (the
+run of `.ci/run` on a clean clone, 1142 s wall time on 8 cores). Offsets are before digital correction; code
 and transfer errors are after it. Not built yet: the real-number model with its delay agreement,
 fixed-pattern noise and linearity, the counter's flow, the drawn core and the planted faults.
 docs/datasheet.md has the corner figures and plots.

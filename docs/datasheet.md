@@ -2,7 +2,7 @@
 
 Every figure here is from a schematic simulation of the transistor netlists with junction areas and
 estimated wire loads (no layout is drawn yet), taken from one `signoff run signoff/groundquiet.toml`
-unless another run is named. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
+(the run of `.ci/run` on a clean clone) unless another run is named. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
 resistors and capacitors), ff_hot (ff, 1.32 V, 100 C, best-case). Both supplies move together; their
 crossings have not been run yet.
 
@@ -25,16 +25,18 @@ out. code = k_sig - k_ref clamped to 0..1023; valid after a complete reference c
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | -1 / 0 |
-| transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / -1 |
-| preamp gain, top / bottom of the input range | 8 to 20 | 12.98 / 12.98 | 14.95 / 14.88 | 10.99 / 11.00 |
-| decision delay, worst of 8 (ns) | 500 | 182 | 188 | 176 |
-| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -1.63 / 1.67 | -1.40 / 1.48 | -2.00 / 2.11 |
+| column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
+| transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| preamp gain, top / bottom of the input range | 8 to 20 | 12.98 / 12.98 | 14.95 / 14.88 | 10.91 / 10.91 |
+| preamp gain flatness over the range (%) | plan 1 | 0.03 | 0.49 | 0.01 |
+| decision delay, worst / mean of 8 (ns) | 500 | 182 / 160 | 188 / 166 | 182 / 160 |
+| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -1.75 / 1.57 | -1.45 / 1.42 | -2.05 / 1.96 |
 | ramp-line disturbance (uV) | 100 | 21.9 | 21.5 | 22.8 |
-| analog supply current variation across a decision (%) | aim 10 | 0.66 | 1.04 | 1.45 |
+| analog supply current variation across a decision (%) | aim 10 | 0.52 | 0.89 | 1.24 |
 | column power (uW) | 10 at tt | 4.96 | 3.56 | 7.16 |
 | phase margin, vcm regulator / preamp tail loop (deg) | 45 | 85.0 / 79.7 | 87.8 / 80.4 | 83.2 / 79.6 |
-| bias settling after enable / after a supply ramp (us) | 10 | 3.20 / 3.44 | 3.78 / 3.64 | 3.36 / 3.57 |
+| bias settling after enable / after a supply ramp (us) | 10 | 3.19 / 3.43 | 3.78 / 3.71 | 3.36 / 3.57 |
+| whole-length 450 mV line (hold, LSB) | within 1.5 | | | -6, unmet |
 
 The column power at ss_cold and ff_hot comes from the same run's decision deck;
 the row judges tt only. Offsets are input-referred before the digital correction; code and transfer
@@ -42,16 +44,16 @@ errors are after it, quantization included.
 
 ## Noise estimate at tt
 
-`signoff sim signoff/groundquiet.toml noise --corner tt` (the noise command, schematic):
+The noise command of the same run (schematic, tt):
 
 | term | uVrms at the pixel |
 |---|---|
 | sampling capacitors' kT/C, both sides | 94.1 |
-| preamp noise frozen on the storage capacitors at azo release | 108.6 |
-| preamp noise during conversion | 130.6 |
+| preamp noise frozen on the storage capacitors at azo release | 106.5 |
+| preamp noise during conversion | 127.2 |
 | storage switches' kT/C over the gain | 38.0 |
 | latch first stage at the decision | 185.0 |
-| root-sum-square | 270.9 (limit 200, unmet) |
+| root-sum-square | 268.4 (limit 200, unmet) |
 
 The bench's own sources (pixel follower and ramp line) add 70.5 uV, reported apart. ngspice has no
 periodic noise analysis, so this is an estimate from .noise of the blocks plus kT/C.
