@@ -25,6 +25,8 @@ Raz azs az 1k
 Razo azos azo 1k
 
 * ramp generator on its 2 kOhm, 5 pF line, with an unloaded copy for the disturbance
+* The copy carries no column, so the figure also holds the column's linear loading of each step,
+* which makes it an upper bound on the kick.
 Bramp rgen 0 v={r0+lsb*(part(time/tclk,0)+part(time/tclk,1)+part(time/tclk,2)+part(time/tclk,3)
 + +part(time/tclk,4)+part(time/tclk,5)+part(time/tclk,6)+part(time/tclk,7))}
 Rramp rgen ramp 2k
