@@ -105,3 +105,10 @@ device in saturation; the same operating point now draws 23 pA and -14 pA. Gain 
 not move at tt (12.98, 0.03%). The remaining difference of about 37 pA is still far above the
 plan's 1 pA hold budget: the hold bench at ff_hot now gives -6 LSB (code 894), unmet and listed in
 signoff/pending.
+
+## The first noise estimate read 1566 uVrms
+Seen: latch_uv = 1554.6 uV in the first run of the noise command (`signoff sim ... noise --corner tt`).
+Cause: the latch term divided the stage-1 noise in reset by the stage-1 gain in reset, which the
+equalising device makes nearly zero. Fix: the stage-1 noise frozen at the release is referred to the
+latch input at unity (loads and input pair have similar gm) and doubled in power for regeneration;
+the term is now 185 uV and is stated as an estimate in measure/noise.py.
