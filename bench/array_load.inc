@@ -1,11 +1,11 @@
 * The other 639 columns as a load on the bias lines: gate and wiring capacitance, the triode devices
 * with their preamp outputs behind them on vcm, and the sampling and storage capacitors that az and
 * azo switch onto vaz and vrl. Their drivers are the bench's.
-.subckt array_load az azo vaz vbn vbp vcm vrl vbl vdd vss
+.subckt array_load az azo vaz vbp vcm vrl vbl vdd vss
 Baz azb vss v={vdd*(1-min(1,max(0,v(az,vss)/vddd)))}
 Bazo azob vss v={vdd*(1-min(1,max(0,v(azo,vss)/vddd)))}
 
-* latch tail and hold-foot gates; the preamp's tail gate is local, so vbn carries wiring only
+* latch tail and hold-foot gates
 XML vss vbl vss vss sg13_lv_nmos w=6u l=6u m=639
 XMLF vss vbl vss vss sg13_lv_nmos w=3u l=6u m=1278
 
@@ -26,7 +26,6 @@ Clps lps vss 80p
 
 * line wiring across the array, 20 pF each
 Cwvaz vaz vss 20p
-Cwvbn vbn vss 20p
 Cwvbp vbp vss 20p
 Cwvcm vcm vss 20p
 Cwvrl vrl vss 20p

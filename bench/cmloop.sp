@@ -23,20 +23,19 @@ Cpo po 0 190p
 Cwo vo 0 20p
 
 * closed loop: the whole bias with the same line, and the array's mismatch current stepped
-X1 en vb 0 vaz vbn vbp vcm vrl vbl bias
+X1 en vb 0 vaz vbp vcm vrl vbl bias
 XAC vcm 0 pc vc sg13_lv_pmos w=0.5u l=23u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cpc pc 0 190p
 Cwc vcm 0 20p
 Cwa vaz 0 20p
 Cwr vrl 0 20p
-Cwn vbn 0 100p
 Cwp vbp 0 100p
 Cwl vbl 0 100p
 * preamp tail regulation: two cores on their own bias, one with the loop opened at q by 1 F, which
 * keeps its operating point; 1 A into vt of each: loop gain = Z(open)/Z(closed) - 1
 Vdl vdl 0 {vdd}
 Vddd vddd 0 {vddd}
-X2 ens vdl 0 vaz2 vbn2 vbp2 vcm2 vrl2 vbl2 bias
+X2 ens vdl 0 vaz2 vbp2 vcm2 vrl2 vbl2 bias
 .param dcm=0
 Bcm cm 0 v={v(vaz2)-dcm}
 Rip cm inp 10k
@@ -44,8 +43,8 @@ Rin cm inn 10k
 Vclk clk 0 {vddd}
 Vazo azo 0 {vddd}
 .include circuit/core.spice
-Xca inp inn clk azo deca vbn2 vbp2 vcm2 vrl2 vbl2 vdl vddd 0 core
-Xco inp inn clk azo deco vbn2 vbp2 vcm2 vrl2 vbl2 vdl vddd 0 core
+Xca inp inn clk azo deca vbp2 vcm2 vrl2 vbl2 vdl vddd 0 core
+Xco inp inn clk azo deco vbp2 vcm2 vrl2 vbl2 vdl vddd 0 core
 Cq xco.xpre.q 0 1
 Ica 0 xca.xpre.vt dc 0 ac 1
 Ico 0 xco.xpre.vt dc 0 ac 1

@@ -52,12 +52,12 @@ Rpix pgen pix 10k
 Cpix pix 0 1p
 
 * device under test
-Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
+Xbias en vddb 0 vaz vbp vcm vrl vbl bias
 .include circuit/core.spice
 .include circuit/column.spice
-Xcol pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd 0 column
+Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
 .include bench/array_load.inc
-Xarr az azo vaz vbn vbp vcm vrl vbl vddb 0 array_load
+Xarr az azo vaz vbp vcm vrl vbl vddb 0 array_load
 
 * counter in Icarus through d_cosim
 .include bench/counter_cosim.inc

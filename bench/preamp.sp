@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vddb vddb 0 {vdd}
 Ven en 0 {vddd}
-Xbias en vddb 0 vaz vbn vbp vcm vrl vbl bias
+Xbias en vddb 0 vaz vbp vcm vrl vbl bias
 
 * inputs from 10 kOhm; the common mode sits at vaz minus dcm (0 at the top of the range, 0.53 V at the bottom)
 .param dcm=0 vd=0
@@ -23,7 +23,7 @@ Vazo azo 0 {vddd}
 Vclk clk 0 {vddd}
 Xsam pix ramp inp inn az vaz vdd vddd 0 sampler
 .include circuit/core.spice
-Xcore inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd 0 core
+Xcore inp inn clk azo dec vbp vcm vrl vbl vdd vddd 0 core
 
 .control
 let g = vector(2)

@@ -131,14 +131,9 @@ XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .ends bias_rlbuf
 
 * The bias: one for 640 columns
-.subckt bias en vdd vss vaz vbn vbp vcm vrl vbl
+.subckt bias en vdd vss vaz vbp vcm vrl vbl
 XC en vdd vss pb nb enb vbr vcn vc2 bias_core
 XR vdd vss pb vbr vcn sref saz vrlr bias_ref
-
-* vbn: 16 tail units (24 uA, 16 times the column's gm on 150 pF of line) as a low-drain diode
-XPN vbn pb vdd vdd sg13_lv_pmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
-XNN dn vbn vss vss sg13_lv_nmos w=96u l=6u ng=16 as=32.6p ad=32.6p ps=202.9u pd=202.9u
-XNNC vbn vcn dn vss sg13_lv_nmos w=48u l=1u ng=8 as=16.3p ad=16.3p ps=101.4u pd=101.4u
 
 * vbl: 16 latch-tail units as a plain diode; drain at its vgs, near the latch tail's 0.3 V
 XPL vbl pb vdd vdd sg13_lv_pmos w=128u l=4u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u
@@ -164,7 +159,6 @@ XAZ vdd vss nb vbr en enb saz vaz vaz bias_azbuf
 XRL vdd vss nb en enb vrlr vrl vrl bias_rlbuf
 
 * en low: lines parked off
-XON1 vbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XON2 vbl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOP1 vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bias

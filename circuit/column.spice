@@ -1,7 +1,7 @@
 * Groundquiet column: sampler and core, as repeated in each column
-.subckt column pix ramp clk az azo dec vaz vbn vbp vcm vrl vbl vdd vddd vss
+.subckt column pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd vss
 Xsam pix ramp inp inn az vaz vdd vddd vss sampler
-Xcore inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd vss core
+Xcore inp inn clk azo dec vbp vcm vrl vbl vdd vddd vss core
 
 * estimated wire loads, before layout
 Cwip inp vss 4f

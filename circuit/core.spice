@@ -1,6 +1,6 @@
 * Groundquiet core: preamp, output storage and latch (the drawn cell)
-.subckt core inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd vss
-Xpre inp inn outp outn vbn vbp vcm vdd vss preamp
+.subckt core inp inn clk azo dec vbp vcm vrl vbl vdd vddd vss
+Xpre inp inn outp outn vbp vcm vdd vss preamp
 Xaz outp outn lp ln azo vrl vdd vddd vss azstore
 Xlat lp ln clk dec vbl vdd vddd vss latch
 

@@ -1,6 +1,5 @@
 * Groundquiet preamp: cascoded NMOS pair, PMOS current-source loads, triode common-mode devices
-.subckt preamp inp inn outp outn vbn vbp vcm vdd vss
-* vbn is not used: the tail's gate vt is set locally, so the pair carries the loads' current at any input level
+.subckt preamp inp inn outp outn vbp vcm vdd vss
 
 * input pair, weak inversion at 0.86 uA each; 16 um2 each keeps 3 sigma offset under 3 mV
 * 1 um fingers, as the replica pair

@@ -78,7 +78,7 @@ DECK = """noise of the column blocks
 Vdd vdd 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
 Ven en 0 {{vddd}}
-Xbias en vdd 0 vaz vbn vbp vcm vrl vbl bias
+Xbias en vdd 0 vaz vbp vcm vrl vbl bias
 Vpix pgen 0 dc 0.9 ac 1
 Rpix pgen pix 10k noisy=0
 Vramp rgen 0 0.6
@@ -91,7 +91,7 @@ Vaz az 0 0
 Vazo azo 0 {azo}
 Vclk clk 0 {{vddd}}
 Xsam pix ramp inp inn az vaz vdd vddd 0 sampler
-Xcore inp inn clk azo dec vbn vbp vcm vrl vbl vdd vddd 0 core
+Xcore inp inn clk azo dec vbp vcm vrl vbl vdd vddd 0 core
 .control
 ac lin 1 10k 10k
 let a = abs(v(inp)-v(inn))
