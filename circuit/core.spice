@@ -3,10 +3,4 @@
 Xpre inp inn outp outn vbp vcm vdd vss preamp
 Xaz outp outn lp ln azo vrl vdd vddd vss azstore
 Xlat lp ln clk dec vbl vdd vddd vss latch
-
-* estimated wire loads, before layout
-Cwop outp vss 3f
-Cwon outn vss 3f
-Cwlp lp vss 2f
-Cwln ln vss 2f
 .ends core
