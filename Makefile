@@ -8,6 +8,7 @@ NGSPICE ?= ngspice -b
 COUNTER_RTL := rtl/counter.sv
 
 .PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean plots
+.PHONY: layout layout-png
 
 all: rtl
 
@@ -57,3 +58,18 @@ clean:
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) docs/plots.py
+
+# the drawn core: Magic and the kit's device generators write build/layout/core.gds
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@grep -q "^core bbox" build/layout/magic.log && test -s build/layout/core.gds \
+	  || { grep -i "error" build/layout/magic.log | grep -v timestamp; false; }
+
+# doc/core_layout.png from the built layout
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png

@@ -48,7 +48,8 @@ Cdec dec 0 10f
 
 .control
 let tstop = (b + 8*span + 4)*tclk
-tran 1n $&tstop
+* 1 ns steps: 5 ns moved the decision instants by 6 ns
+tran 1n $&tstop 0 1n
 let k = 0
 while k < 8
   let tx = (b + k*span + 18 + k/8)*tclk

@@ -39,11 +39,13 @@ Cdec dec 0 10f
 
 .control
 let tstop = t1 + 2*sweep + 100n
-tran 1n $&tstop
+* 1 ns steps: a coarser step moved the decision instants by several ns
+tran 1n $&tstop 0 1n
 meas tran rest find v(ramp) at=$&taz
 let half = vdigital/2
 meas tran tdown when v(dec)=$&half rise=1 from=$&t1
-meas tran tup when v(dec)=$&half fall=1 from=$&t1
+* the up-going crossing is the first fall after the down-going one: dec can still be high at t1
+meas tran tup when v(dec)=$&half fall=1 from=tdown
 meas tran vdown find v(ramp) at=tdown
 meas tran vup find v(ramp) at=tup
 let residual_mv = 1000*((vdown + vup)/2 - rest)

@@ -1,13 +1,24 @@
 * Groundquiet bias: constant-gm core with start-up, column bias lines, buffered vcm, vaz and vrl
 
+* en to vdd level from en alone: the vddd-level en reaches no PMOS gate but the long input pull-up,
+* which the input device overpowers; with vdd 1.32 V and vddd 1.08 V it leaks about 3 nA at ff_hot
+.subckt bias_enable en vdd vss env enb
+* stacked: leaks a third of one device with x high, en low
+XLN x en xs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLNS xs en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLP x en vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XEP env x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEN env x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBP enb env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBN enb env vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends bias_enable
+
 * Core: beta multiplier on rsil, weak inversion, about 3 uA a branch at tt
 * pb: PMOS unit gate (w=16u l=4u ng=2 carries one core unit)
 * nb: NMOS unit gate (w=10u l=1u ng=2 carries one core unit), for tails and sinks where accuracy is loose
 * vbr, vcn, vc2: gates of low-drain sinks built of 6u/6u tail units (one unit 1.5 uA at tt)
-.subckt bias_core en vdd vss pb nb enb vbr vcn vc2
-* en inverter
-XIP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XIN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.subckt bias_core en vdd vss pb nb env enb vbr vcn vc2
+XE en vdd vss env enb bias_enable
 * beta multiplier, K = 8
 XP1 pb pb vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XP2 nb pb vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
@@ -37,7 +48,7 @@ XNRC vbr vcn dr vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=1
 * vc2: vbr plus a cascode vgs; a second cascode at vc2 gives a sink the diode's own drain levels
 XNC2D vc2 vc2 vbr vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * en low: no current
-XOP pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOP pb env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XONC nc enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON3 vbr enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -66,7 +77,7 @@ XRL2 rl vss vss rhigh w=0.5u l=21.2u
 
 * vcm regulator: two-stage, Miller; holds fb less R_b's drop at sref, so fb = vdd - 0.18 V
 * fb is the sense input, tied to out in the bias (a separate port so a bench can open the loop)
-.subckt bias_cmbuf vdd vss nb vbr vcn en enb ref fb out
+.subckt bias_cmbuf vdd vss nb vbr vcn env enb ref fb out
 * level shift: a copy of the reference chain's lower half, inputs then sit 0.43 V below vdd
 XRB1 fb rb vss rppd w=0.5u l=108.6u
 XRB2 rb fbs vss rhigh w=0.5u l=8.9u
@@ -85,14 +96,14 @@ XMK out nb vss vss sg13_lv_nmos w=160u l=1u ng=32 as=54.4p ad=54.4p ps=341.8u pd
 XCC out cz cap_cmim w=60u l=60u
 XRZ cz g vss rppd w=0.5u l=60u
 * en low: output off and at vss
-XOG g en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_cmbuf
 
 * vaz driver: holds a pair replica's source at sref while the replica carries the pair's current
-.subckt bias_azbuf vdd vss nb vbr en enb ref fb out
+.subckt bias_azbuf vdd vss nb vbr env enb ref fb out
 * replica: four pair devices (1 um fingers, as the pair) on two tail units, at the tail's own level at auto-zero
-XMR vdd fb sr vss sg13_lv_nmos w=32u l=2u ng=32 as=5.44p ad=6.08p ps=42.72u pd=33.52u
+XMR vdd fb sr vss sg13_lv_nmos w=32u l=0.5u ng=32 as=5.44p ad=6.08p ps=42.72u pd=33.52u
 XKR sr vbr vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 * first stage, 12 uA tail
 XT tl nb vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
@@ -108,12 +119,12 @@ XMK out nb vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=
 * Miller, 3.75 pF
 XCC out cz cap_cmim w=50u l=50u
 XRZ cz g vss rppd w=0.5u l=20u
-XOG g en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOO out enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bias_azbuf
 
 * vrl driver: as the vaz driver, unity feedback
-.subckt bias_rlbuf vdd vss nb en enb ref fb out
+.subckt bias_rlbuf vdd vss nb env enb ref fb out
 XT tl nb vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XM1 g ref tl vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XM2 d fb tl vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -126,13 +137,13 @@ XMK out nb vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=8
 * Miller, 2.4 pF
 XCC out cz cap_cmim w=40u l=40u
 XRZ cz g vss rppd w=0.5u l=60u
-XOG g en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_rlbuf
 
 * The bias: one for 640 columns
 .subckt bias en vdd vss vaz vbp vcm vrl vbl
-XC en vdd vss pb nb enb vbr vcn vc2 bias_core
+XC en vdd vss pb nb env enb vbr vcn vc2 bias_core
 XR vdd vss pb vbr vcn sref saz vrlr bias_ref
 
 * vbl: 16 latch-tail units as a plain diode; drain at its vgs, near the latch tail's 0.3 V
@@ -154,11 +165,11 @@ XKC kc vbr vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=25.36u pd=2
 XKCC vcp vcn kc vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * buffered levels
-XCM vdd vss nb vbr vcn en enb sref vcm vcm bias_cmbuf
-XAZ vdd vss nb vbr en enb saz vaz vaz bias_azbuf
-XRL vdd vss nb en enb vrlr vrl vrl bias_rlbuf
+XCM vdd vss nb vbr vcn env enb sref vcm vcm bias_cmbuf
+XAZ vdd vss nb vbr env enb saz vaz vaz bias_azbuf
+XRL vdd vss nb env enb vrlr vrl vrl bias_rlbuf
 
 * en low: lines parked off
 XON2 vbl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOP1 vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XOP1 vbp env vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bias

@@ -12,13 +12,21 @@ XB3P rstb ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 * stage 1 tail, 1.5 uA in every phase; same geometry as the bias diode
 XMT tail vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* input pair, weak inversion; 1.5 um2 each gives 3.2 mV sigma
-XM1 xn lp tail vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM2 xp ln tail vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* input pair, weak inversion
+* 1 um2 each: 3.9 mV sigma, 0.3 mV at the preamp input. Once the latch has decided, the device on
+* the low stage-1 node has its drain at the tail: it carries no current, but its channel is inverted
+* and tunnels into its storage node for a whole line (30 pA at ff_hot as 1.5u/1u); 1 um2 and Cst of
+* 300 fF keep that drift small.
+XM1 xn lp tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 xp ln tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled loads, 1 um2 each
 XM6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 xp xn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* stage-1 node capacitance, 20 fF each: its reset kT/C, frozen when the clock falls, is the latch's noise
+XCXN xn vss cap_cmim w=3.7u l=3.7u
+XCXP xp vss cap_cmim w=3.7u l=3.7u
 
 * reset; PMOS because xn and xp rest only one |Vgs| below vdd
 XM5 xn rstb xp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

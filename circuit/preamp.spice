@@ -1,10 +1,12 @@
 * Groundquiet preamp: cascoded NMOS pair, PMOS current-source loads, triode common-mode devices
 .subckt preamp inp inn outp outn vbp vcm vdd vss
 
-* input pair, weak inversion at 0.86 uA each; 16 um2 each keeps 3 sigma offset under 3 mV
-* 1 um fingers, as the replica pair
-XM1 x1 inp tail vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
-XM2 x2 inn tail vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
+* input pair, weak inversion at 0.86 uA each; 1 um fingers, as the replica pair
+* Short: gate tunnelling goes with channel area at a fixed current, and at 2 um the conducting
+* side drew 25 pA at ff_hot while the inputs sat 0.45 V apart. 4 um2 gives about 6 mV at 3 sigma,
+* which output storage removes.
+XM1 x1 inp tail vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
+XM2 x2 inn tail vss sg13_lv_nmos w=8u l=0.5u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
 
 * cascodes: hide the pair's drain conductance, which moved the gain by 19% over the input range
 * wide for a low vgs: the pair keeps 0.13 V at the top of the range at ss, -20 C, 1.08 V
@@ -28,9 +30,14 @@ XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * output clamp, one PMOS Vt either way
 * Without it a large input (the 48 us between pixel transfer and crossing) pulls one output down to
 * the tail; that pair device then sits in triode at Vgs near 0.6 V and draws 1.1 nA of gate current
-* at ff_hot, which drifts its 1 pF gate node by 15 mV over a line.
+* at ff_hot, which drifted its gate node by 15 mV over a line.
 XMK1 outn outn outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2 outp outp outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* noise band: 150 fF on each output sets the preamp pole near 80 ns at tt, which holds its
+* per-decision noise and the noise it leaves on the storage capacitors
+XCOP outp vss cap_cmim w=10u l=10u
+XCON outn vss cap_cmim w=10u l=10u
 
 * tail, 1.7 uA; its gate is regulated, since DIBL alone moved its current 23% over the range
 * 0.75 um fingers, as the replica tail
@@ -40,8 +47,8 @@ XMT tail vt vss vss sg13_lv_nmos w=6u l=6u ng=8 as=1.28p ad=1.02p ps=10.9u pd=8.
 * replica tail, one finger of the tail
 XMR rt vt vss vss sg13_lv_nmos w=0.75u l=6u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * replica pair, one finger from each side, at the pair's density: rt sits at the tail's level
-XRA rd inp rt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRB rd inn rt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRA rd inp rt vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRB rd inn rt vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * replica cascode, at the cascodes' density: the replica pair's drain at the pair's
 XRC d cg rd vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 * sense diode; wide so d stays above the replica cascode at ss

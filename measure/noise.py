@@ -1,14 +1,24 @@
 """Input-referred noise estimate of the column, referred to the pixel.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the estimate adds,
-as a root-sum-square, every sample that is frozen at a switch release or taken at a decision:
-the kT/C of both sampling capacitors, the preamp's own noise frozen on the storage capacitors at azo
-release, the preamp's noise during conversion, the storage switches' kT/C, and the latch's first stage
-at its decision. The preamp and latch terms come from .noise runs of the blocks with their real bias.
+as a root-sum-square, every sample that is frozen at a switch release or taken at a decision. Frozen
+at the az and azo releases, and so common to the reference and the signal conversion: the kT/C of both
+sampling capacitors, the preamp's own noise held on the storage capacitors, and the storage switches'
+kT/C. Taken at each decision: the preamp's noise during conversion and the latch's first stage. The
+preamp and latch terms come from .noise runs of the blocks with their real bias.
+
+The code is k_sig - k_ref, two decisions about 50 us apart: the frozen terms cancel in it and the
+per-decision terms enter twice. Two totals are printed under input_uvrms: the code's noise,
+sqrt(2) times the per-decision terms, and one comparison's noise, every term once.
+
 The latch term takes the stage-1 differential noise in reset (mostly the reset device's kT/C, frozen
 when the clock falls), refers it to the latch input at unity (loads and input pair have similar gm)
 and doubles its power for the input pair's noise while it regenerates: an estimate, not a
 simulation of the regeneration.
+
+The noise row is judged on the schematic: sampler and bias come from signoff, while the core and its
+parts are included here from circuit/, with the core's estimated wire loads, whether or not the core
+has been drawn.
 """
 import math
 import os
@@ -66,13 +76,30 @@ def terms(kelvin, sampling_cap, storage_cap, results):
     }
 
 
+FROZEN = ("cs_ktc_uv", "frozen_preamp_uv", "cst_ktc_uv")
+PER_DECISION = ("preamp_uv", "latch_uv")
+
+
 def root_sum_square(values):
     return math.sqrt(sum(value * value for value in values))
+
+
+def totals(parts):
+    """The code's noise and one comparison's noise, in the units of the parts."""
+    missing = [name for name in FROZEN + PER_DECISION if name not in parts]
+    if missing:
+        raise NoiseError(f"missing terms: {', '.join(missing)}")
+    decision = root_sum_square(parts[name] for name in PER_DECISION)
+    frozen = root_sum_square(parts[name] for name in FROZEN)
+    return {"code": math.sqrt(2) * decision, "comparison": math.hypot(frozen, decision)}
 
 
 DECK = """noise of the column blocks
 .include {header}
 .include {netlist}
+.include {root}/circuit/preamp.spice
+.include {root}/circuit/azstore.spice
+.include {root}/circuit/latch.spice
 .include {root}/circuit/core.spice
 .option num_threads=1
 Vdd vdd 0 {{vdd}}
@@ -84,14 +111,18 @@ Rpix pgen pix 10k noisy=0
 Vramp rgen 0 0.6
 Rramp rgen ramp 2k noisy=0
 Cramp ramp 0 5p
-* gate nodes hold their charge: a silent 1 Tohm to vaz gives them a DC level
-Rhp inp vaz 1T noisy=0
-Rhn inn vaz 1T noisy=0
+* held nodes: a silent 10 Gohm gives each a DC level near its auto-zero value; 1 Tohm let gate
+* leakage of a picoampere move them by a volt
+Rhp inp vaz 10G noisy=0
+Rhn inn vaz 10G noisy=0
+Rlp xcore.lp vrl 10G noisy=0
+Rln xcore.ln vrl 10G noisy=0
 Vaz az 0 0
 Vazo azo 0 {azo}
 Vclk clk 0 {{vddd}}
 Xsam pix ramp inp inn az vaz vdd vddd 0 sampler
 Xcore inp inn clk azo dec vbp vcm vrl vbl vdd vddd 0 core
+.include {root}/circuit/core_wireload.spice
 .control
 ac lin 1 10k 10k
 let a = abs(v(inp)-v(inn))
@@ -145,7 +176,8 @@ def main():
     root = os.getcwd()
     netlist = open(netlist_path).read()
     sampling_cap = cmim_farads(netlist, "sampler", "XCP")
-    storage_cap = cmim_farads(netlist, "azstore", "XCP")
+    with open(os.path.join(root, "circuit", "azstore.spice")) as handle:
+        storage_cap = cmim_farads(handle.read(), "azstore", "XCP")
     init = os.path.join(folder, ".spiceinit")
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(init, "w") as handle:
@@ -167,7 +199,11 @@ def main():
     parts = terms(kelvin, sampling_cap, storage_cap, results)
     for name, value in parts.items():
         print(f"{name} = {1e6 * value:.1f}")
-    print(f"input_uvrms = {1e6 * root_sum_square(parts.values()):.1f}")
+    both = totals(parts)
+    print(f"code_uvrms = {1e6 * both['code']:.1f}")
+    print(f"comparison_uvrms = {1e6 * both['comparison']:.1f}")
+    print(f"input_uvrms = {1e6 * both['code']:.1f}")
+    print(f"input_uvrms = {1e6 * both['comparison']:.1f}")
     source = math.sqrt(ktc_volts(kelvin, 1e-12) ** 2 + ktc_volts(kelvin, 5e-12) ** 2)
     print(f"bench_sources_uv = {1e6 * source:.1f}")
 

@@ -53,3 +53,27 @@ def test_garbled_log_fails():
 def test_missing_result_fails():
     with pytest.raises(noise.NoiseError):
         noise.parse_results("result a=0.97 gain_out=12 gain_latch=7\n", "deck")
+
+
+def test_code_and_comparison_totals():
+    # frozen terms 30, 40, 0 (50 together), per-decision 60 and 80 (100 together)
+    parts = {"cs_ktc_uv": 30.0, "frozen_preamp_uv": 40.0, "cst_ktc_uv": 0.0,
+             "preamp_uv": 60.0, "latch_uv": 80.0}
+    both = noise.totals(parts)
+    assert both["code"] == pytest.approx(100.0 * math.sqrt(2))
+    assert both["comparison"] == pytest.approx(math.hypot(50.0, 100.0))
+    # frozen terms cancel in the code: moving one changes only the comparison
+    parts["cs_ktc_uv"] = 300.0
+    assert noise.totals(parts)["code"] == pytest.approx(100.0 * math.sqrt(2))
+    assert noise.totals(parts)["comparison"] > 300.0
+
+
+def test_missing_term_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.totals({"cs_ktc_uv": 30.0, "preamp_uv": 60.0, "latch_uv": 80.0})
+
+
+def test_storage_cap_read_from_the_schematic():
+    with open("circuit/azstore.spice") as handle:
+        farads = noise.cmim_farads(handle.read(), "azstore", "XCP")
+    assert 20e-15 < farads < 500e-15
