@@ -39,6 +39,7 @@ vaz az 0 pwl(0 0 205n 0 206n {vdd})
 xsp lp az vrls vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsn ln az vrls vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+.include circuit/latch.spice
 xdut lp ln clk dec vbl vdd vddd 0 latch
 xcl dec 0 cap_cmim w=2.6u l=2.6u
 

@@ -6,10 +6,20 @@
 * (full=1: the first line's signal ramp runs its whole length from +32 steps, not a window)
 .param tclk=50n lsb=0.5m
 .param w1='(1-full)*(vin1/lsb-16)' w2='vin2/lsb-16'
-.param a1=140 c1='a1+20' s1='c1+98' nw='vin1/lsb+64-w1'
-.param l2='s1+nw+4' a2='l2+20' c2='a2+20' s2='c2+98' tend='(lines > 1 ? s2 : s1)*tclk+(nw+8)*tclk'
+* first az: reset released at clock 6.5, az falls 264 clocks later (counter guard 256)
+.param a1=270 c1='a1+20' s1='c1+98' nw='vin1/lsb+64-w1'
+.param l2='s1+nw+4' a2='l2+az2' c2='a2+20' s2='c2+98' tend='(lines > 1 ? s2 : s1)*tclk+(nw+8)*tclk'
 .param r0=0.6 p0=0.9
+* Defaults; a deck overrides them after its .include (ngspice takes a parameter's last value):
+* az2 clocks of the second az; drop=1 takes en low for dn clocks from clock d0 of the first
+* signal conversion; ok1, ok2 say whether each line is expected valid.
+.param az2=20 drop=0 d0=10 dn=30 ok1=1 ok2=1
+* largest time step: B-source edges are no breakpoints, but each edge below starts on a corner of
+* the clock's PULSE (all but the stale ramp's 20 ns rise also end on one). Against 1n, 25n gave the
+* same codes and logic edges within 0.1 ns, yet stopped column_stale (timestep too small)
+.param tmax=5n
 .csparam tclk={tclk} lsb={lsb} vin1={vin1} vin2={vin2} w1={w1} w2={w2} s1={s1} s2={s2} nw={nw} tend={tend} vdigital={vddd} lines={lines}
+.csparam ok1={ok1} ok2={ok2} tmax={tmax}
 
 * ramp and pixel shapes: stair() steps once per clock with 1 ns edges, slew() is a linear move
 .func slew(u,n) {min(1,max(0,u/n))}
@@ -24,9 +34,9 @@ Vddb vddb 0 {vdd}
 Vclk clks 0 pulse(0 {vddd} 0 1n 1n 24n 50n)
 Rclk clks clk 1k
 
-* controls at vddd levels, edges at falling clock edges
-Ben ens 0 v={vddd*slew(time-100n,1n)}
-Brst rsts 0 v={vddd*slew(time-300n,1n)}
+* controls at vddd levels; az, cal, conv, rst and the en drop move at falling clock edges
+Ben ens 0 v={vddd*(slew(time-100n,1n)-drop*(slew(time/tclk-s1-d0-0.5,0.02)-slew(time/tclk-s1-d0-dn-0.5,0.02)))}
+Brst rsts 0 v={vddd*slew(time-325n,1n)}
 Baz azs 0 v={vddd*(1-slew(time/tclk-a1-0.5,0.02)+slew(time/tclk-l2-0.5,0.02)-slew(time/tclk-a2-0.5,0.02))}
 Bcal cals 0 v={vddd*(slew(time/tclk-c1-0.5,0.02)-slew(time/tclk-c1-64.5,0.02)+slew(time/tclk-c2-0.5,0.02)-slew(time/tclk-c2-64.5,0.02))}
 Bconv convs 0 v={vddd*(slew(time/tclk-s1-0.5,0.02)-slew(time/tclk-s1-nw-0.5,0.02)+slew(time/tclk-s2-0.5,0.02)-slew(time/tclk-s2-nw-0.5,0.02))}
@@ -63,13 +73,13 @@ Xarr az azo vaz vbp vcm vrl vbl vddb 0 array_load
 .include bench/counter_cosim.inc
 
 .control
-tran 1n $&tend
+tran 1n $&tend 0 $&tmax
 echo "levels vddd=$&vdigital"
 let read1 = (s1 + nw + 3)*tclk
 let read2 = (s2 + nw + 3)*tclk
-echo "line vin=$&vin1 skipped=$&w1 read=$&read1 lsb=$&lsb"
+echo "line vin=$&vin1 skipped=$&w1 read=$&read1 lsb=$&lsb expect_valid=$&ok1"
 if lines > 1
-  echo "line vin=$&vin2 skipped=$&w2 read=$&read2 lsb=$&lsb"
+  echo "line vin=$&vin2 skipped=$&w2 read=$&read2 lsb=$&lsb expect_valid=$&ok2"
 end
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,11 @@
 """Corrected code error of windowed lines, from the counter outputs of a column or transfer deck.
 
-Each line of the deck's log 'line vin=V skipped=N read=T lsb=L' names a line; column.dat holds the
-counter outputs (valid, range_err, code bits c9..c0) as voltages. The counter counts only the steps
-of the window, so the full-ramp code is the counter's raw code plus the skipped steps.
+Each line of the deck's log 'line vin=V skipped=N read=T lsb=L expect_valid=E' names a line;
+column.dat holds the counter outputs (valid, range_err, code bits c9..c0) as voltages. The counter
+counts only the steps of the window, so the full-ramp code is the counter's raw code plus the
+skipped steps. A line the deck expects valid (E=1, or E absent) prints code_error_lsb, 1024 when it
+reads not valid or out of range; a line the deck expects not valid (E=0, en dropped within it)
+prints dropped_line_valid, its valid flag, which must be 0.
 """
 import os
 
@@ -25,6 +28,9 @@ def line_results(waves, lines, threshold):
         for key in ("vin", "skipped", "read", "lsb"):
             if key not in line:
                 raise MeasureError(f"line record lacks {key}")
+        expect_valid = line.get("expect_valid", 1.0)
+        if expect_valid not in (0.0, 1.0):
+            raise MeasureError(f"line record has expect_valid={expect_valid:g}, not 0 or 1")
         when = line["read"]
         raw = raw_code(waves, when, threshold)
         valid = level_at(waves["time"], waves["valid"], when, threshold)
@@ -33,7 +39,8 @@ def line_results(waves, lines, threshold):
         expected = line["vin"] / line["lsb"]
         error = code - expected if valid and not range_err else float(2 ** BITS)
         results.append({"vin": line["vin"], "raw": raw, "code": code, "valid": valid,
-                        "range_err": range_err, "error": error})
+                        "range_err": range_err, "error": error,
+                        "expect_valid": bool(expect_valid)})
     return results
 
 
@@ -51,7 +58,10 @@ def main(folder):
         print(f"raw_code = {result['raw']}")
         print(f"valid = {int(result['valid'])}")
         print(f"range_err = {int(result['range_err'])}")
-        print(f"code_error_lsb = {result['error']:g}")
+        if result["expect_valid"]:
+            print(f"code_error_lsb = {result['error']:g}")
+        else:
+            print(f"dropped_line_valid = {int(result['valid'])}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
-// Column counter: az delay, dec sampling, reference-corrected single-slope count
+// Column counter: counts the clocks of a reference conversion (cal, down from 0) and of a signal
+// conversion (conv, up from the held -k_ref), each until the latch decision trips, so that the
+// code is k_sig - k_ref, with valid and range_err flags; it also delays az by 8 clocks into azo.
+// A code is valid only if its az fell at least 256 clocks after en rose (or after reset was
+// released with en high) and en stayed high until its conversion ended.
 `timescale 1ns / 1ps
 
 module counter (
     input  logic       clk,
     input  logic       rst_n,      // async, active low
+    input  logic       en,         // bias enable, async to clk
     input  logic       az,         // auto-zero request
     input  logic       cal,        // reference conversion, 64 clocks
     input  logic       conv,       // signal conversion
@@ -27,6 +32,33 @@ module counter (
     // az_sr[0] is az at the previous edge
     logic az_rise;
     assign az_rise = az & ~az_sr[0];
+
+    // enable synchroniser
+    // en low or reset clears it at once, even for less than a clock; it rises at the second edge
+    // after en rises. en_s clears the guard and the line's flags.
+    logic [1:0] en_sync;
+    logic       en_clr_n, en_s;
+    assign en_clr_n = rst_n & en;
+    always_ff @(posedge clk or negedge en_clr_n)
+        if (!en_clr_n) en_sync <= 2'b00;
+        else           en_sync <= {en_sync[0], 1'b1};
+    assign en_s = en_sync[1];
+
+    // enable guard: clocks since en_s rose, saturating; the synchroniser's 2 clocks make up 256
+    localparam int GUARD = 256;
+    logic [7:0] guard;
+    logic       guard_done;
+    assign guard_done = guard == 8'(GUARD - 2);
+    always_ff @(posedge clk or negedge en_s)
+        if (!en_s)            guard <= '0;
+        else if (!guard_done) guard <= guard + 8'd1;
+
+    // settled: the line's az fell after the guard, and en has stayed high since
+    logic az_fall, settled;
+    assign az_fall = ~az & az_sr[0];
+    always_ff @(posedge clk or negedge en_s)
+        if (!en_s)        settled <= 1'b0;
+        else if (az_fall) settled <= guard_done;
 
     // decision sample
     always_ff @(posedge clk or negedge rst_n)
@@ -84,25 +116,27 @@ module counter (
     assign code = cnt[11] ? 10'd0 : cnt[10] ? 10'd1023 : cnt[9:0];
 
     // result flags
-    // ref_ok: the held count is a complete -k_ref; each phase end rewrites it, so a conv uses it up
+    // ref_ok: the held count is a complete -k_ref; each phase end rewrites it, so a conv uses it up.
+    // en low clears ref_ok and valid.
     logic ref_ok, fail;
     assign fail = run & phase_end & ~done;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            ref_ok    <= 1'b0;
-            valid     <= 1'b0;
-            range_err <= 1'b0;
+    always_ff @(posedge clk or negedge en_s)
+        if (!en_s) begin
+            ref_ok <= 1'b0;
+            valid  <= 1'b0;
         end else begin
             if (run & phase_end)
                 ref_ok <= cal_q & done;
 
             if (run & phase_end & conv_q)
-                valid <= ref_ok;
+                valid <= ref_ok & settled;
             else if (az_rise)
                 valid <= 1'b0;
-
-            range_err <= (range_err & ~az_rise) | fail;
         end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) range_err <= 1'b0;
+        else        range_err <= (range_err & ~az_rise) | fail;
 
 endmodule

@@ -2,16 +2,17 @@
 `timescale 1ns / 1ps
 
 // d_cosim lists a vector's nodes from the most significant bit down:
-//   inputs  [clk rst_n az cal conv dec]
+//   inputs  [clk rst_n en az cal conv dec]
 //   outputs [azo dec_q code9 .. code0 valid range_err]
 module counter_cosim (
-    input  wire [5:0]  in,
+    input  wire [6:0]  in,
     output wire [13:0] out
 );
 
     counter u_counter (
-        .clk       (in[5]),
-        .rst_n     (in[4]),
+        .clk       (in[6]),
+        .rst_n     (in[5]),
+        .en        (in[4]),
         .az        (in[3]),
         .cal       (in[2]),
         .conv      (in[1]),

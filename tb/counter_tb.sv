@@ -7,8 +7,9 @@ module counter_tb;
     localparam real TCLK = 50.0;
     localparam int  NCAL = 64;
     localparam int  NCONV = 1088;
+    localparam int  GUARD = 256;    // clocks from en rising to az falling
 
-    logic       clk = 1'b0, rst_n = 1'b1;
+    logic       clk = 1'b0, rst_n = 1'b1, en = 1'b1;
     logic       az = 1'b1, cal = 1'b0, conv = 1'b0, dec = 1'b0;
     logic       azo, dec_q, valid, range_err;
     logic [9:0] code;
@@ -64,7 +65,22 @@ module counter_tb;
         conv = 1'b0;
     endtask
 
-    // a line: auto-zero 20 clocks, 10 to settle, cal, 10 for transfer, conv, 4 to read
+    // a line from az falling: 10 clocks to settle, cal, 10 for transfer, conv, 4 to read
+    task automatic after_az(input int ref_trip, input int sig_trip,
+                            input int ref_stale = 0, input int sig_stale = 0,
+                            input bit ref_high = 1'b0, input bit sig_high = 1'b0,
+                            input int conv_len = NCONV);
+        clocks(10);
+        phase(1'b1, NCAL, ref_trip, ref_stale, ref_high);
+        clocks(10);
+        held = dut.cnt;
+        phase(1'b0, conv_len, sig_trip, sig_stale, sig_high);
+        clocks(4);
+    endtask
+
+    // a line: auto-zero 20 clocks, then as above
+    // Relative to its call at a falling edge: az high at edge 1, falls at 21, cal from 33 to 97,
+    // conv from 109 to 1197, read at 1201.
     task automatic line(input int ref_trip, input int sig_trip,
                         input int ref_stale = 0, input int sig_stale = 0,
                         input bit ref_high = 1'b0, input bit sig_high = 1'b0,
@@ -72,12 +88,37 @@ module counter_tb;
         @(negedge clk) az = 1'b1;
         clocks(20);
         az = 1'b0;
-        clocks(10);
-        phase(1'b1, NCAL, ref_trip, ref_stale, ref_high);
-        clocks(10);
-        held = dut.cnt;
-        phase(1'b0, conv_len, sig_trip, sig_stale, sig_high);
-        clocks(4);
+        after_az(ref_trip, sig_trip, ref_stale, sig_stale, ref_high, sig_high, conv_len);
+    endtask
+
+    // en low for len clocks, from falling edge at of the line running alongside
+    task automatic en_drop(input int at, input int len);
+        clocks(at);
+        en = 1'b0;
+        clocks(len);
+        en = 1'b1;
+    endtask
+
+    // a line whose az falls n clocks after en rises (en low during the first 20 clocks of az)
+    task automatic line_after_en(input int n);
+        @(negedge clk) az = 1'b1;
+        en = 1'b0;
+        clocks(20);
+        en = 1'b1;
+        clocks(n);
+        az = 1'b0;
+        after_az(37, 937);
+    endtask
+
+    // a line whose az falls n clocks after a 2-clock reset is released, en high throughout
+    task automatic line_after_reset(input int n);
+        @(negedge clk) az = 1'b1;
+        rst_n = 1'b0;
+        clocks(2);
+        rst_n = 1'b1;
+        clocks(n);
+        az = 1'b0;
+        after_az(37, 937);
     endtask
 
     task automatic expect_result(input string name, input int want_code, input bit want_valid,
@@ -147,6 +188,9 @@ module counter_tb;
         conv = 1'b0;
         clocks(3);
         check("conv without cal: valid", valid, 0);
+
+        // en high since before reset: the guard runs from reset release
+        clocks(GUARD);
 
         // normal line: reference trip 37, signal trip 937
         line(37, 937);
@@ -245,6 +289,98 @@ module counter_tb;
         clocks(4);
         expect_result("conv without its cal", 0, 0, 0);
 
+        // ---- enable ----
+        // en low in each phase of a line: not valid; the next line, long after, is valid
+        fork
+            line(37, 937);
+            en_drop(5, 5);
+        join
+        expect_result("en low in auto-zero", 0, 0, 0);
+        fork
+            line(37, 937);
+            en_drop(50, 5);
+        join
+        expect_result("en low in cal", 0, 0, 0);
+        line(37, 937);
+        expect_result("after en low in cal", 900, 1, 0);
+        fork
+            line(37, 937);
+            begin
+                en_drop(100, 5);
+                #1 check("en low in transfer gap: reference cleared", dut.ref_ok, 0);
+            end
+        join
+        expect_result("en low in transfer gap", 0, 0, 0);
+        line(37, 937);
+        expect_result("after en low in transfer gap", 900, 1, 0);
+        fork
+            line(37, 937);
+            en_drop(500, 20);
+        join
+        expect_result("en low in conv", 0, 0, 0);
+        line(37, 937);
+        expect_result("after en low in conv", 900, 1, 0);
+        // en low for 10 ns between two edges, in conv: the synchroniser clears at once
+        fork
+            line(37, 937);
+            begin
+                clocks(600);
+                en = 1'b0;
+                #10 en = 1'b1;
+            end
+        join
+        expect_result("en glitch in conv", 0, 0, 0);
+        line(37, 937);
+        expect_result("after en glitch", 900, 1, 0);
+        // en low in the last clock of conv
+        fork
+            line(37, 937);
+            en_drop(1196, 1);
+        join
+        expect_result("en low at the end of conv", 0, 0, 0);
+        clocks(GUARD);
+
+        // en low clears valid at once
+        line(37, 937);
+        expect_result("before en low", 900, 1, 0);
+        @(negedge clk) en = 1'b0;
+        #1 check("en low clears valid", valid, 0);
+        clocks(3);
+        en = 1'b1;
+        // a line right after en rises: the guard has not run
+        line(37, 937);
+        expect_result("line right after en", 900, 0, 0);
+
+        // az falling 255 and 256 clocks after en rises
+        line_after_en(GUARD - 1);
+        expect_result("az 255 clocks after en", 900, 0, 0);
+        line_after_en(GUARD);
+        expect_result("az 256 clocks after en", 900, 1, 0);
+        line(37, 937);
+        expect_result("next line after the guard", 900, 1, 0);
+
+        // en already high at reset release: the guard runs from the release, not from en
+        @(negedge clk) {az, en, rst_n} = 3'b100;
+        clocks(4);
+        en = 1'b1;
+        clocks(GUARD + 50);
+        rst_n = 1'b1;
+        clocks(GUARD - 21 - 1);
+        line(37, 937);
+        expect_result("en high before reset release, az 255 clocks after", 900, 0, 0);
+        @(negedge clk) {az, rst_n} = 2'b10;
+        clocks(4);
+        rst_n = 1'b1;
+        clocks(GUARD - 21);
+        line(37, 937);
+        expect_result("en high before reset release, az 256 clocks after", 900, 1, 0);
+
+        // a reset pulse with en steady high
+        line_after_reset(GUARD - 1);
+        expect_result("az 255 clocks after reset pulse", 900, 0, 0);
+        line_after_reset(GUARD);
+        expect_result("az 256 clocks after reset pulse", 900, 1, 0);
+
         // long conv: the count holds at 1024 instead of wrapping
         line(3, -1, 0, 0, 1'b0, 1'b0, 2500);
         expect_result("long conv", 1023, 1, 1);
@@ -258,7 +394,7 @@ module counter_tb;
 
     // watchdog
     initial begin
-        #(TCLK * 60000);
+        #(TCLK * 100000);
         $display("FAIL watchdog");
         $display("failures = %0d", failures + 1);
         $finish_and_return(1);

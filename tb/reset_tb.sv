@@ -4,7 +4,7 @@
 module reset_tb;
 
     logic       clk = 1'b0, rst_n = 1'b1;
-    logic       az, cal, conv, dec;     // X until reset is released
+    logic       en, az, cal, conv, dec; // X until reset is released
     logic       azo, dec_q, valid, range_err;
     logic [9:0] code;
 
@@ -33,8 +33,13 @@ module reset_tb;
         repeat (4) @(posedge clk) #1 sample();
 
         // release with known inputs, and run through one short line
-        @(negedge clk) {az, cal, conv, dec} = 4'b1000;
+        @(negedge clk) {en, az, cal, conv, dec} = 5'b11000;
         rst_n = 1'b1;
+        repeat (10) @(posedge clk) #1 sample();
+        // en low and back: the enable flags clear and restart
+        @(negedge clk) en = 1'b0;
+        repeat (4) @(posedge clk) #1 sample();
+        @(negedge clk) en = 1'b1;
         repeat (10) @(posedge clk) #1 sample();
         @(negedge clk) az = 1'b0;
         repeat (10) @(posedge clk) #1 sample();

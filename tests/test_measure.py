@@ -105,3 +105,74 @@ def test_worst_supply_variation_in_both_orders():
     assert first == pytest.approx(second)
     # a 0.5 uA bump of 100 ns within the 400 ns window: 0.5 over a mean of 1.125
     assert first == pytest.approx(100 * 0.5 / 1.125, rel=0.03)
+
+
+# ---- en dropped within a line (column_enable) ----
+
+def write_enable_case(folder, first_valid, second_code, records=None):
+    # line 1 (450 mV, en dropped) read at 9 us, line 2 (50 mV) read at 19 us
+    time = np.linspace(0, 20e-6, 4001)
+    columns = {"time": time}
+    first, second = time < 10e-6, time >= 10e-6
+    columns["valid"] = np.where((first & first_valid) | (second & (time >= 18e-6)), VDDD, 0.0)
+    columns["range_err"] = np.zeros_like(time)
+    for bit in range(10):
+        level = np.where(first, bool(23 >> bit & 1), bool(second_code >> bit & 1))
+        columns[f"c{bit}"] = np.where(level, VDDD, 0.0)
+    write_wrdata(folder / "column.dat", columns)
+    if records is None:
+        records = ("line vin=0.45 skipped=884 read=9e-06 lsb=0.0005 expect_valid=0\n"
+                   "line vin=0.05 skipped=84 read=1.9e-05 lsb=0.0005 expect_valid=1\n")
+    (folder / "run.log").write_text(f"levels vddd={VDDD}\n" + records)
+
+
+def figures(out, name):
+    return [float(line.split("=")[1]) for line in out.splitlines()
+            if line.startswith(name + " =")]
+
+
+def test_dropped_line_known_answer(tmp_path, capsys):
+    # the dropped line reads not valid; the next reads 84 + 16 = 100 = 50 mV, no error
+    write_enable_case(tmp_path, first_valid=False, second_code=16)
+    column.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "dropped_line_valid") == [0]
+    assert figures(out, "code_error_lsb") == [0]
+    assert figures(out, "raw_code") == [23, 16]
+
+
+def test_dropped_line_read_valid_fails(tmp_path, capsys):
+    write_enable_case(tmp_path, first_valid=True, second_code=16)
+    column.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "dropped_line_valid") == [1]
+    assert figures(out, "code_error_lsb") == [0]
+
+
+def test_line_after_drop_off_by_two(tmp_path, capsys):
+    write_enable_case(tmp_path, first_valid=False, second_code=14)
+    column.main(str(tmp_path))
+    assert figures(capsys.readouterr().out, "code_error_lsb") == [-2]
+
+
+def test_expectation_follows_the_record(tmp_path, capsys):
+    # the same waves with both lines expected valid: the dropped line fails as a code
+    write_enable_case(tmp_path, first_valid=False, second_code=16, records=(
+        "line vin=0.45 skipped=884 read=9e-06 lsb=0.0005 expect_valid=1\n"
+        "line vin=0.05 skipped=84 read=1.9e-05 lsb=0.0005\n"))
+    column.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "code_error_lsb") == [1024, 0]
+    assert figures(out, "dropped_line_valid") == []
+
+
+@pytest.mark.parametrize("record", [
+    "line vin=0.45 skipped=884 read=9e-06 lsb=0.0005 expect_valid=no\n",
+    "line vin=0.45 skipped=884 read=9e-06 lsb=0.0005 expect_valid=0.5\n",
+    "line vin=0.45 skipped=884 lsb=0.0005 expect_valid=0\n",
+    "levels vddd=1.2\n",
+])
+def test_garbled_or_missing_line_record_fails(tmp_path, record):
+    write_enable_case(tmp_path, first_valid=False, second_code=16, records=record)
+    with pytest.raises(MeasureError):
+        column.main(str(tmp_path))
