@@ -48,8 +48,9 @@ logic-cosim: build/rtl/counter_cosim.vvp
 test:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: everything from source, the project's tests, then sign-off whole
-check: rtl logic test
+# what CI runs: everything from source, the project's tests, then sign-off whole on each configuration
+check: rtl logic test layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
@@ -57,7 +58,7 @@ clean:
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 # the drawn core: Magic and the kit's device generators write build/layout/core.gds
 MAGIC ?= magic
@@ -73,3 +74,13 @@ layout:
 # doc/core_layout.png from the built layout
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
+
+# Outside CI. Each block's shortest bench at the crossings of the specification's ranges, and the
+# whole-length hold line at tt and ss_cold: doc/crossings.md. Needs build/layout/core.gds (make layout).
+.PHONY: crossings transfer-seeds
+crossings: rtl
+	$(PYTHON) -m measure.sweeps crossings
+
+# Outside CI. The transfer bench at 450 mV over 30 mismatch seeds at each locked corner (R6): doc/transfer_seeds.md
+transfer-seeds: rtl
+	$(PYTHON) -m measure.sweeps transfer-seeds

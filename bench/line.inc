@@ -74,7 +74,7 @@ Xarr az azo vaz vbp vcm vrl vbl vddb 0 array_load
 
 .control
 tran 1n $&tend 0 $&tmax
-echo "levels vddd=$&vdigital"
+echo "levels vddd=$&vdigital period=$&tclk"
 let read1 = (s1 + nw + 3)*tclk
 let read2 = (s2 + nw + 3)*tclk
 echo "line vin=$&vin1 skipped=$&w1 read=$&read1 lsb=$&lsb expect_valid=$&ok1"
@@ -83,5 +83,5 @@ if lines > 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo) v(ramp) v(pix) v(xcol.xcore.outp) v(xcol.xcore.outn) v(vaz) v(vcm)
+wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo) v(ramp) v(pix) v(xcol.xcore.outp) v(xcol.xcore.outn) v(vaz) v(vcm) v(xcol.inp) v(xcol.inn) v(xcol.xcore.lp) v(xcol.xcore.ln)
 .endc

@@ -1,7 +1,7 @@
-"""Datasheet plots from the schematic runs at tt of the last `signoff run` (make plots).
+"""Datasheet plots from the runs at tt of the last `signoff run` (make plots).
 
 Reads the column and decision runs under build/signoff/groundquiet/spec and writes
-docs/column_line.png and docs/decision_delay.png. Generated files: rerun after a design change.
+doc/column_line.png and doc/decision_delay.png. Generated files: rerun after a design change.
 """
 import os
 import sys
@@ -25,10 +25,13 @@ def column_line(out):
     lines = read_records(os.path.join(folder, "run.log"), "line")
     time = waves["time"] * 1e6
     end = lines[0]["read"] * 1e6
-    mask = (time > 6.5) & (time < end)
+    high = waves["azo"] > waves["azo"].max() / 2
+    release = time[np.nonzero(high[:-1] & ~high[1:])[0][0]]
+    start = release - 0.5
+    mask = (time > start) & (time < end)
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
-    ramp = waves["ramp"] - np.interp(6.9, time, waves["ramp"])
-    pix = waves["pix"] - np.interp(6.9, time, waves["pix"])
+    ramp = waves["ramp"] - np.interp(start, time, waves["ramp"])
+    pix = waves["pix"] - np.interp(start, time, waves["pix"])
     axes[0].plot(time[mask], 1e3 * ramp[mask], label="ramp line")
     axes[0].plot(time[mask], 1e3 * pix[mask], label="pixel")
     axes[0].set_ylabel("since auto-zero (mV)")
@@ -42,7 +45,7 @@ def column_line(out):
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="center left")
-    figure.suptitle("Column at tt, 450 mV line: reference then windowed signal conversion (schematic)")
+    figure.suptitle("Column at tt, 450 mV line: reference then windowed signal conversion (extracted core)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -66,11 +69,11 @@ def decision_delays(out):
     axis.set_ylim(0, 520)
     axis.axhline(500, color="red", linestyle="--", label="limit")
     axis.legend()
-    axis.set_title("Decision delay at tt, 8 crossings (schematic)")
+    axis.set_title("Decision delay at tt, 8 crossings (extracted core)")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
 
 if __name__ == "__main__":
-    column_line("docs/column_line.png")
-    decision_delays("docs/decision_delay.png")
+    column_line("doc/column_line.png")
+    decision_delays("doc/decision_delay.png")

@@ -112,3 +112,129 @@ Cause: the latch term divided the stage-1 noise in reset by the stage-1 gain in 
 equalising device makes nearly zero. Fix: the stage-1 noise frozen at the release is referred to the
 latch input at unity (loads and input pair have similar gm) and doubled in power for regeneration;
 the term is now 185 uV and is stated as an estimate in measure/noise.py.
+
+## Leakage on the four hold nodes over a whole line at ff_hot
+Seen: the hold bench read -6 LSB (code 894) at ff_hot after the output clamp
+(`signoff sim ... hold --corner ff_hot`).
+Cause: the DC current into each hold node, device by device, with the gate nodes 0.45 V apart
+(inp at vaz - 0.44 V, inn at vaz + 0.01 V) and the storage nodes at vrl -/+ 0.1 V, averaged over
+clock periods at ff_hot (scratch transient of sampler, preamp, azstore and latch with the real bias;
+positive charges the node):
+
+| node | device | first cut (pA) | now (pA) |
+|---|---|---|---|
+| inp | sampling switch XSP, drain junction and overlap | +7.5 | +4.4 |
+| inp | pair XM1, cut off, gate-drain overlap | +6.7 | +7.3 |
+| inp | replica XRA | +0.2 | +0.3 |
+| inn | sampling switch XSN | +2.9 | +1.8 |
+| inn | pair XM2, conducting, channel tunnelling | -26.0 | -2.9 |
+| inn | replica XRB | -1.9 | -0.2 |
+| lp | storage switch XSP, drain junction | +17.8 | +5.0 |
+| lp | latch XM1 | +1.3 | +0.9 |
+| ln | storage switch XSN | +15.5 | +4.3 |
+| ln | latch XM2, on the low stage-1 node: drain at the tail, channel inverted | -10.7 | -5.9 |
+
+Between the gate nodes that was 39 pA on 1 pF; between the storage nodes 14 pA on about 60 fF.
+Fix, term by term: the pair shortened from 8u/2u to 8u/0.5u (the conducting side's tunnelling goes
+with its channel area; 8u/0.5u rather than 4u/0.5u, which held its gain flat to 3.9% only at
+ss_cold); the sampling switches 0.3 um wide with the least drain area; Cs from 1 to 2 pF; the storage
+switches 0.3 um wide; Cst from 50 to 300 fF, so the latch input pair's tunnelling moves lp and ln
+little; the latch input pair 1u/1u (0.5u/0.5u drifted least but put the residual offset at 5.4 mV at
+tt). Now 13 pA on 2 pF and 7 pA on 310 fF. A keeper current on the cut-off pair device's drain, tried
+against its overlap term, took the gain flatness to 6.4% at ff_hot and was dropped.
+Runs (schematic, ff_hot): 8u/0.5u pair with Cs 1 pF and Cst 150 fF gave -1 LSB, with drift 353 uV on
+the gate nodes and 204 uV on the storage nodes, referred to the pixel; the final sizes give 0 LSB
+with 179 and 139 uV (0.64 LSB together), the drift printed by the hold bench's measure.hold.
+
+## Noise estimate over its limit, and counted for one decision
+Seen: 268.4 uVrms at tt for one comparison, and about 317 uV for the code, which holds two decisions
+(`signoff sim ... noise --corner tt`).
+Cause: no capacitance set the preamp's noise band (its outputs saw about 60 fF during conversion),
+the latch's stage-1 nodes had only their device capacitance (reset kT/C), and the estimate added the
+per-decision terms once.
+Fix: 150 fF cap_cmim on each preamp output, 20 fF on each stage-1 node; Cs 2 pF and Cst 300 fF (from
+the hold fix) lowered the frozen terms. The command prints both totals under input_uvrms, the code's
+noise (sqrt 2 times the per-decision terms) and one comparison's. Now 149.8 and 135.8 uV at tt.
+The decision delay rose from 182 to 251 ns at tt (schematic).
+
+## The residual-offset deck caught a stale fall
+Seen: two of six seeds at tt gave an up-going crossing at 2.14 us, before the down-going one, and
+residual_mv 4.48 and 3.29 (`signoff sim ... offset --corner tt --samples 6`).
+Cause: the deck searched the up-going crossing from the start of the sweep, and dec could still be
+high there from auto-zero, so its first fall was taken.
+Fix: the up-going crossing is searched after the down-going one.
+
+## The first shortened latch input pair put the offset out of its limit
+Seen: with the latch pair at 0.5u/0.5u the residual offset read -3.2 to 5.4 mV (mean -/+ 3 sigma of 6
+seeds at tt); 1u/0.5u gave -2.5 to 3.8 and 1.5u/1u -1.5 to 2.5 mV.
+Cause: 7.8 mV of threshold sigma at the latch input, over a gain of about 13.
+Fix: 1u/1u, with Cst 300 fF against its hold drift: -1.5 to 2.6 mV at tt.
+Runs: `signoff sim ... offset --corner tt --samples 6` on scratch copies of each size.
+
+## Bias PMOS gates on a vddd-level en
+Seen: preamp gain 8.38 to 8.54 and flatness 1.86% at ff_hot with vdd 1.32 V and vddd 1.08 V, against
+10.91 with equal supplies.
+Cause: the en inverter and the pull-ups of pb, the buffers' gates and vbp took en at vddd level, so
+they sat at Vsg = 0.24 V and conducted.
+Fix: a level shifter (bias_enable) built from en and vdd alone: two stacked NMOS against a long weak
+PMOS, then two inverters on vdd. Gain 10.914 and flatness 0.0045% at that crossing (before the pair
+was shortened). Run: `signoff sim ... preamp --corner ff_hot --at vdd=1.32 --at vddd=1.08`.
+
+## Start-up deck stopped after the vbn line was removed
+Seen: "Timestep too small ... vmb2#branch" at 0.51 us in the supply-ramp case at tt.
+Cause: not isolated; the deck had its own copy of the array's loads and no rshunt.
+Fix: the deck rebuilt on bench/array_load.inc, with rshunt as in the other transient decks.
+Run: `signoff sim ... startup --corner tt`.
+
+## Level-shifter input device stopped the loop transient
+Seen: with one 1u/0.13u input device the cmloop transient stopped near 50 ps with "Timestep too
+small ... node en", depending on the en source resistor (100 Ohm failed, 1 kOhm ran).
+Cause: not found; most likely that device in deep triode at Vds near 0. A 1u/0.5u device ran but
+leaked 33 nA at ff_hot with en low.
+Fix: two stacked 1u/0.13u devices; every corner runs and the leak is 10 nA.
+Run: `signoff sim ... cmloop --corner tt`.
+
+## A line converted across an enable drop read valid
+Seen: with en low for a short time within a 450 mV conversion the code was about 16 LSB off while
+valid was high (design review R15).
+Cause: the counter did not see en.
+Fix: the counter takes en through a synchroniser that en low clears at once; en low clears the held
+reference and valid; a code is valid only if its az fell at least 256 clocks after en rose (or after
+reset was released with en high) and en stayed high since. Run: `signoff sim ... column_enable
+--corner tt`: the dropped line read valid 0, the next line error 0; also at ss_cold and ff_hot.
+
+## A 25 ns maximum step stopped the stale-decision column
+Seen: with the line decks' maximum step at 25 ns, column_stale stopped with "timestep too small" at
+28.9003 us, just after the clock edge where the second line's ramp starts back up. At 1 and 5 ns it
+ran with the same codes and every logic edge within 0.06 ns.
+Cause: not found; the step before that edge was about 23 ns long.
+Fix: 5 ns. Run: `signoff sim ... column_stale --corner tt`.
+
+## A larger maximum step does not shorten the whole-column runs
+Seen: a maximum step of 25 ns instead of 1 ns cut the column deck's points from 103,543 to 89,488, but
+not its time (318 s against 321 s of CPU at tt).
+Cause: about 125 points a clock sit in the 1 ns clock edges and the latch decision after them, where
+the solver's accuracy control sets the step.
+Fix: none; the decks keep 5 ns (line decks) and 1 ns (decision and offset decks, where 5 ns moved the
+decision instants by 6 ns). Run: `signoff sim ... column --corner tt` and a scratch copy at 25 ns.
+
+## Drawn core: wells, open columns and a missing device
+Seen: the first extraction gave 67 nets against 37 and multi-finger devices that did not merge; then
+one open source/drain column on every multi-finger device; then 23 NMOS against 24.
+Cause: the n-well runs were merged in x order across rows, so wells of different rows interleaved
+and were left untied; the kit's MOS generator labels only columns 0 to nf-1, so the last column was
+never routed; the latch tail was defined but placed in no row.
+Fix: runs sorted by row, then x; the script routes column nf one pitch further on; every defined
+device must be placed exactly once or the script stops. Run: `signoff extract signoff/core.toml core`.
+
+## Drawn core: first DRC errors
+Seen: M1.d 28, M2.c1 86, V1.c1 and V1.c 57, LU.a 1.
+Cause: Metal1 on the narrow devices' contacts under the minimum area; no end cap or enclosure on the
+gate-riser and tie vias; a PMOS more than 20 um from a well tie.
+Fix: Metal1 pads on narrow columns, longer risers and stubs, the loads split into ABBA halves with
+ties between. Run: `signoff run signoff/core.toml --only drc`.
+
+## Drawn core: one output coupled to vdd
+Seen: outn had 17 fF to vdd against 1.7 fF on outp.
+Cause: the outn track ran beside the vdd Metal3 track for 131 um at 0.36 um spacing.
+Fix: track pitch from 0.6 to 0.8 um: 40.3 and 39.2 fF in all. Run: the extracted core, per net.
