@@ -7,14 +7,14 @@ Baz azb vss v={v(vdd,vss)*(1-min(1,max(0,v(az,vss)/vddd)))}
 Bazo azob vss v={v(vdd,vss)*(1-min(1,max(0,v(azo,vss)/vddd)))}
 
 * latch tail and hold-foot gates
-XML vss vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 m=639 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XML vss vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 m=639 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMLF vss vbl vss vss sg13_lv_nmos w=3u l=6u ng=1 m=1278 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * load gates (two loads, the cascode-gate source and the tail reference: 19 um at l=4u a column),
 * and the triode devices to the preamp outputs (150 fF each behind them)
 XMP vdd vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1278 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPX vdd vbp vdd vdd sg13_lv_pmos w=3u l=4u ng=1 m=639 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 m=1278 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 m=1278 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Couts outs vss 192p
 
 * sampling capacitors of the other columns, switched onto vaz during az

@@ -19,7 +19,7 @@ XCM vdd vss nb vbr vcn env enb sref fb vo bias_cmbuf
 Lbrk vo fb 1G
 Cinj fb inj 1
 * the array on the line: 1280 triode devices onto about 150 fF of preamp output each (preamp XM5, XM6), and wiring
-XAO vo vss po vdd sg13_lv_pmos w=0.5u l=23u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAO vo vss po vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cpo po vss 190p
 Cwo vo vss 20p
 .ends cmopen
@@ -59,7 +59,7 @@ Xrloff ens vb 0 vb inj fbrloff vorloff rlopen
 
 * closed loop: the whole bias with the same line, and the array's mismatch current stepped
 X1 en vb 0 vaz vbp vcm vrl vbl bias
-XAC vcm 0 pc vc sg13_lv_pmos w=0.5u l=23u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAC vcm 0 pc vc sg13_lv_pmos w=0.5u l=19.5u ng=1 m=1280 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cpc pc 0 190p
 Cwc vcm 0 20p
 Cwa vaz 0 20p

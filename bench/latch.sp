@@ -2,7 +2,7 @@ latch: delay at +/-2 mV, threshold, kickback, supply currents
 .option num_threads=1
 
 * a: source step, 2 mV at lp - ln at tt after the storage divider
-* The reset kick of the previous decision is still settling through the 500 kOhm sources at
+* The reset kick of the previous decision is still settling through the 100 kOhm sources at
 * the next one (about 1 mV at ss_cold), so the inputs actually seen are printed with the delay.
 .param vrl=0.58 vcs=0.6 a=2.8m r=16m
 
@@ -19,7 +19,7 @@ rck cks clk 1k
 ibl 0 vbl 1.5u
 xdb vbl vbl 0 0 sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* inputs: 500 kOhm sources, alternating steps, then a slow ramp up and down
+* inputs: 100 kOhm sources, alternating steps, then a slow ramp up and down
 vsp sp 0 pwl(0 {vcs} 250n {vcs} 251n {vcs-a/2} 300n {vcs-a/2} 301n {vcs+a/2} 350n {vcs+a/2}
 + 351n {vcs-a/2} 400n {vcs-a/2} 401n {vcs+a/2} 450n {vcs+a/2} 451n {vcs-a/2} 500n {vcs-a/2}
 + 501n {vcs+a/2} 550n {vcs+a/2} 551n {vcs-a/2} 600n {vcs-a/2} 601n {vcs+a/2} 650n {vcs+a/2}
@@ -28,22 +28,22 @@ vsn sn 0 pwl(0 {vcs} 250n {vcs} 251n {vcs+a/2} 300n {vcs+a/2} 301n {vcs-a/2} 350
 + 351n {vcs+a/2} 400n {vcs+a/2} 401n {vcs-a/2} 450n {vcs-a/2} 451n {vcs+a/2} 500n {vcs+a/2}
 + 501n {vcs-a/2} 550n {vcs-a/2} 551n {vcs+a/2} 600n {vcs+a/2} 601n {vcs-a/2} 650n {vcs-a/2}
 + 651n {vcs+r/2} 700n {vcs+r/2} 3700n {vcs-r/2} 6700n {vcs+r/2})
-rsp sp op 500k
-rsn sn on 500k
-xcp lp op cap_cmim w=5.8u l=5.8u
-xcn ln on cap_cmim w=5.8u l=5.8u
+rsp sp op 100k
+rsn sn on 100k
+xcp lp op cap_cmim w=14.1u l=14.1u
+xcn ln on cap_cmim w=14.1u l=14.1u
 
 * storage reset to vrl, released during the fifth clock-high phase
 vrls vrls 0 {vrl}
 vaz az 0 pwl(0 0 205n 0 206n {vdd})
-xsp lp az vrls vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsn ln az vrls vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp lp az vrls vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsn ln az vrls vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 .include circuit/latch.spice
 xdut lp ln clk dec vbl vdd vddd 0 latch
 xcl dec 0 cap_cmim w=2.6u l=2.6u
 
-.tran 0.05n 6700n
+.tran 0.05n 6700n 0 0.05n
 .save v(clk) v(dec) v(lp) v(ln) v(half) i(vdd) i(vddd)
 
 .control

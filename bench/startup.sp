@@ -32,11 +32,11 @@ Xa2 az2 azo2 vaz2 vbp2 vcm2 vrl2 vbl2 vc2 0 array_load
 Vml1 ml1 vcm1 0
 XML1 ml1 vbp1 vc1 vc1 sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Vmb1 mb1 0 0.3
-XMB1 mb1 vbl1 0 0 sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB1 mb1 vbl1 0 0 sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 Vml2 ml2 vcm2 0
 XML2 ml2 vbp2 vc2 vc2 sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Vmb2 mb2 0 0.3
-XMB2 mb2 vbl2 0 0 sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMB2 mb2 vbl2 0 0 sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 .save v(vaz1) v(vcm1) v(vrl1) v(vbp1) v(vbl1) i(Vml1) i(Vmb1) i(Vb1)
 .save v(vaz2) v(vcm2) v(vrl2) v(vbp2) v(vbl2) i(Vml2) i(Vmb2) i(Vb2)

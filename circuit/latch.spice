@@ -9,8 +9,10 @@ XB2P ck2 ck1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XB3N rstb ck2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XB3P rstb ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* stage 1 tail, 1.5 uA in every phase; same geometry as the bias diode
-XMT tail vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* stage 1 tail, 3 uA in every phase: two units of the bias diode's geometry
+* 1.5 uA left stage 1 too slow to pull a node below vddd - |Vtp| within half a clock with vdd at
+* 1.32 V and vddd at 1.08 V (ff, 100 C): stage 2 never flipped
+XMT tail vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * input pair, weak inversion
 * 1 um2 each: 3.9 mV sigma, 0.3 mV at the preamp input. Once the latch has decided, the device on
@@ -29,10 +31,11 @@ XCXN xn vss cap_cmim w=3.7u l=3.7u
 XCXP xp vss cap_cmim w=3.7u l=3.7u
 
 * reset; PMOS because xn and xp rest only one |Vgs| below vdd
-XM5 xn rstb xp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2 um wide: at ss, -20 C they rest near 0.6 V, where a 0.5 um device left the last decision standing
+XM5 xn rstb xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stage 2 set devices
-* In reset they mirror the loads at 1/16 of the load W/L (about 0.1 uA into the low latch node);
+* In reset they mirror the loads at 1/16 of the load W/L (about 0.2 uA into the low latch node);
 * a falling stage-1 node turns one on hard enough to beat its foot.
 XM8 q xn vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM9 qb xp vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -23,9 +23,9 @@ XM3 outp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10
 XM4 outn vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.7u
 
 * triode devices to vcm: they set the gain (gm over their conductance) and the output common mode
-* 23 um long: gain 13 at tt once the cascodes remove the pair's conductance
-XM5 outp vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=23u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 19.5 um long: gain 12 at tt, which keeps 9 to 19 from ff, 100 C with wcs passives to ss, -20 C with bcs
+XM5 outp vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output clamp, one PMOS Vt either way
 * Without it a large input (the 48 us between pixel transfer and crossing) pulls one output down to
