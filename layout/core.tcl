@@ -24,7 +24,7 @@ set P_LOAD_L   4.0
 set P_LOAD_WF  1.0
 set P_LOAD_NF  4
 # triode XM5/XM6
-set P_TRI_L    23.0
+set P_TRI_L    19.5
 set P_TRI_W    0.5
 # clamp XMK1/XMK2
 set P_CLAMP_L  1.0
@@ -59,17 +59,18 @@ set A_CST_W    14.1
 set A_CST_L    14.1
 set A_SW_W     0.3
 set A_SW_L     0.13
-# latch: clock buffers, tail, pair (w=1u in two halves), loads, reset, stage 2, feet, output buffer
+# latch: clock buffers, tail (in two halves), pair (w=1u in two halves), loads, reset, stage 2,
+# feet, output buffer
 set L_BUF_L    0.13
 set L_BUFN_W   0.15
 set L_BUFP_W   0.3
-set L_TAIL_W   6.0
+set L_TAIL_W   12.0
 set L_TAIL_L   6.0
 set L_PAIR_W   0.5
 set L_PAIR_L   1.0
 set L_LOAD_W   2.0
 set L_LOAD_L   0.5
-set L_RST_W    0.5
+set L_RST_W    2.0
 set L_RST_L    0.13
 set L_SET_W    0.3
 set L_SET_L    0.6
@@ -152,18 +153,19 @@ dev B2N   n $L_BUFN_W $L_BUF_L 1 l.ck2 vss l.ck1
 dev B2P   p $L_BUFP_W $L_BUF_L 1 l.ck2 vddd l.ck1 vddd
 dev B3N   n $L_BUFN_W $L_BUF_L 1 l.rstb vss l.ck2
 dev B3P   p $L_BUFP_W $L_BUF_L 1 l.rstb vdd l.ck2 vdd
-dev LT    n $L_TAIL_W $L_TAIL_L 1 l.tail vss vbl
-dev L1a   n $L_PAIR_W $L_PAIR_L 1 l.xn l.tail lp
-dev L1b   n $L_PAIR_W $L_PAIR_L 1 l.tail l.xn lp
+dev LTa   n [expr {$L_TAIL_W / 2.0}] $L_TAIL_L 1 vss l.tail vbl
+dev LTb   n [expr {$L_TAIL_W / 2.0}] $L_TAIL_L 1 l.tail vss vbl
+dev L1a   n $L_PAIR_W $L_PAIR_L 1 l.tail l.xn lp
+dev L1b   n $L_PAIR_W $L_PAIR_L 1 l.xn l.tail lp
 dev L2a   n $L_PAIR_W $L_PAIR_L 1 l.xp l.tail ln
 dev L2b   n $L_PAIR_W $L_PAIR_L 1 l.tail l.xp ln
 dev LDL   n $L_PAIR_W $L_PAIR_L 1 vss vss vss
 dev LDR   n $L_PAIR_W $L_PAIR_L 1 vss vss vss
 dev L6    p $L_LOAD_W $L_LOAD_L 1 l.xn vdd l.xp vdd
 dev L7    p $L_LOAD_W $L_LOAD_L 1 vdd l.xp l.xn vdd
-dev L5    p $L_RST_W $L_RST_L 1 l.xn l.xp l.rstb vdd
-dev L8    p $L_SET_W $L_SET_L 1 l.q vddd l.xn vddd
-dev L9    p $L_SET_W $L_SET_L 1 vddd l.qb l.xp vddd
+dev L5    p $L_RST_W $L_RST_L 1 l.xp l.xn l.rstb vdd
+dev L8    p $L_SET_W $L_SET_L 1 vddd l.q l.xn vddd
+dev L9    p $L_SET_W $L_SET_L 1 l.qb vddd l.xp vddd
 dev L10   n $L_HOLD_W $L_HOLD_L 1 l.q l.footq l.qb
 dev L11   n $L_HOLD_W $L_HOLD_L 1 l.footqb l.qb l.q
 dev LFQ   n $L_FOOT_W $L_FOOT_L 1 l.footq vss vbl
@@ -179,8 +181,8 @@ set capsR {CP}
 if {$L_CX_W > 0} {
     cap CXN $L_CX_W l.xn vss
     cap CXP $L_CX_W l.xp vss
-    set capsL [linsert $capsL 0 CXN]
-    lappend capsR CXP
+    set capsL [linsert $capsL 0 CXP]
+    lappend capsR CXN
 }
 if {$P_COUT_W > 0} {
     cap CON $P_COUT_W outn vss
@@ -190,30 +192,36 @@ if {$P_COUT_W > 0} {
 }
 
 # ---- rows, bottom to top; tap:NET is a substrate or well tie, gap a well break
-# pairs and their routing mirror about x = 0
+# ^ITEM sits centred on the axis x = 0, a row without one is centred. The latch mirrors about the
+# axis, one side of each pair a side, so that its nodes see the same wires; the clock and output
+# buffers have rows of their own below it. Its input pair is mirrored, not interleaved: ABBA would
+# cross xn and xp, and the counter's offset measurement removes a gradient's few tens of uV.
 set rows [list \
     [list n {tap:vss MTa tap:vss MTb tap:vss MR MQD MQ RA RB RC tap:vss}] \
-    [list n {tap:vss M1C tap:vss PDL M1a M2a tap:vss M2b M1b PDR tap:vss M2C tap:vss}] \
-    [list p {tap:vdd M4a tap:vdd M3a tap:vdd M3b tap:vdd M4b tap:vdd}] \
-    [list p {tap:vdd MK1 M6 tap:vdd M5 MK2 tap:vdd}] \
+    [list n {tap:vss M1C tap:vss PDL M1a M2a ^tap:vss M2b M1b PDR tap:vss M2C tap:vss}] \
+    [list p {tap:vdd M4a tap:vdd M3a ^tap:vdd M3b tap:vdd M4b tap:vdd}] \
+    [list p {tap:vdd MK1 M6 ^tap:vdd M5 MK2 tap:vdd}] \
     [list p {MPF tap:p.cg gap tap:vdd MPB MB tap:vdd MD tap:vdd MP tap:vdd}] \
-    [list n {tap:vss LFQ L10 B1N B2N tap:vss B3N DRN O1N O2N L11 LFQB tap:vss}] \
-    [list p {tap:vddd L8 B1P B2P tap:vddd O1P O2P L9 tap:vddd}] \
-    [list p {tap:vdd B3P L6 L5 L7 DRP tap:vdd}] \
-    [list n {tap:vss LT tap:vss LDL L1a L2a tap:vss L2b L1b LDR tap:vss}] \
-    [list p {tap:vdd SN tap:vdd SP tap:vdd}] \
+    [list n {tap:vss B1N B2N B3N DRN O2N tap:vss}] \
+    [list p {tap:vdd B3P DRP tap:vdd gap tap:vddd B1P B2P O2P tap:vddd}] \
+    [list n {tap:vss LFQB L11 ^tap:vss L10 LFQ O1N tap:vss}] \
+    [list p {tap:vddd L9 ^tap:vddd L8 tap:vddd O1P tap:vddd}] \
+    [list p {tap:vdd SN L7 ^L5 L6 SP tap:vdd}] \
+    [list n {LTa tap:vss LDL L2a L2b ^tap:vss L1b L1a LDR tap:vss LTb}] \
 ]
 # the loop capacitor beyond the mirrored ones
 set caps [concat $capsL $capsR CV]
 # every device placed once
 set placed_all $caps
-foreach row $rows { foreach it [lindex $row 1] { if {[dict exists $devs $it]} { lappend placed_all $it } } }
+foreach row $rows { foreach it [lindex $row 1] { set it [string trimleft $it ^]; if {[dict exists $devs $it]} { lappend placed_all $it } } }
 foreach name [dict keys $devs] {
     if {[llength [lsearch -all $placed_all $name]] != 1} { error "device $name is placed [llength [lsearch -all $placed_all $name]] times" }
 }
 
-# mirror pairs: their trunks take mirrored slots
-set mirrors {{outn outp} {ln lp} {inn inp} {l.xp l.xn} {l.qb l.q} {l.footqb l.footq}}
+# mirror pairs, left net first: the left one's trunk left of the axis, the right one's mirrored
+set mirrors {{outn outp} {inp inn} {p.x1 p.x2} {ln lp} {l.footqb l.footq} {l.qb l.q} {l.xp l.xn}}
+set partner {}
+foreach pr $mirrors { lassign $pr a b; dict set partner $a $b; dict set partner $b $a }
 
 # ---- helpers
 proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -299,31 +307,67 @@ set chans {}      ;# list of {ybase dir pins}: dir -1 tracks below ybase, +1 abo
 set y 0.0
 set wells {}      ;# well rectangles: net x1 y1 x2 y2
 
+# a channel's levels, nearest the row first: single nets, then mirror pairs, which thus cross no
+# other net's stub. A pair each on its own side shares one level; a pair on both sides (ABBA,
+# cross-coupled) takes two, each between vss shields, so both see the same neighbours; which of
+# the two lies nearer the row alternates from one such channel to the next (draw 1 counts them).
+# Stage 2 switches only after the decision: its pair takes empty levels, lighter than shields.
+set stacked {}
+proc levels {pins {draw 0}} {
+    global partner mirrors stacked
+    set xs {}
+    foreach p [lsort -real -index 1 $pins] { dict lappend xs [lindex $p 0] [lindex $p 1] }
+    set lv {}
+    set lone 0
+    foreach net [dict keys $xs] {
+        if {![dict exists $partner $net] || ![dict exists $xs [dict get $partner $net]]} { lappend lv [list $net] }
+        if {[dict exists $partner $net] && ![dict exists $xs [dict get $partner $net]]} { set lone 1 }
+    }
+    # a pair net without its partner here keeps a level's distance from the pairs
+    if {$lone} { lappend lv {} }
+    foreach pr $mirrors {
+        lassign $pr a b
+        if {![dict exists $xs $a] || ![dict exists $xs $b]} continue
+        if {[tcl::mathfunc::max {*}[dict get $xs $a]] <= -0.25 && [tcl::mathfunc::min {*}[dict get $xs $b]] >= 0.25} {
+            lappend lv [list $a $b]
+        } else {
+            if {[dict exists $stacked $a] && [dict get $stacked $a] % 2} { lassign [list $b $a] a b }
+            set sh [list [list shield $a $b]]
+            if {[lindex $pr 0] eq "l.qb"} { set sh {} }
+            lappend lv $sh [list $a] $sh [list $b] $sh
+            if {$draw} { dict incr stacked [lindex $pr 0] }
+        }
+    }
+    return $lv
+}
 proc chan_height {pins} {
     global PITCH
-    set nets {}
-    foreach p $pins { if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] } }
-    return [expr {0.9 + ([llength $nets] - 1) * $PITCH + 0.6}]
+    return [expr {0.9 + ([llength [levels $pins]] - 1) * $PITCH + 0.6}]
 }
 
 foreach row $rows {
     lassign $row kind items
-    # width and height
-    set w 0.0; set h 0.0
+    # positions along the row, then the axis
+    set x 0.0; set h 0.0; set axis ""; set pos {}
     foreach it $items {
+        set c [string match ^* $it]
+        set it [string trimleft $it ^]
         lassign [item_size $kind $it] iw ih
-        set w [expr {$w + $iw + $GAP}]
+        if {$c} { set axis [expr {$x + $iw / 2.0}] }
+        lappend pos [list $it $x]
+        set x [expr {$x + $iw + $GAP}]
         set h [expr {max($h, $ih)}]
     }
-    set w [expr {$w - $GAP}]
-    # pins relative to the row's lower left, to size the channels
+    if {$axis eq ""} { set axis [expr {($x - $GAP) / 2.0}] }
+    # pins, about the axis, to size the channels
     set sdpins {}; set gpins {}
-    set x [expr {-$w / 2.0}]
     set placed {}
-    foreach it $items {
-        lassign [item_size $kind $it] iw ih
+    foreach p $pos {
+        lassign $p it x
+        set x [expr {$x - $axis}]
         if {[string match tap:* $it]} {
             lappend placed [list tap [string range $it 4 end] $x]
+            lappend sdpins [list [string range $it 4 end] [expr {$x + $TAPW / 2.0}] tap 0]
         } elseif {$it ne "gap"} {
             lappend placed [list dev $it $x]
             set d [dict get $devs $it]
@@ -352,10 +396,6 @@ foreach row $rows {
             set gxm [expr {([tcl::mathop::+ {*}$gx]) / [llength $gx]}]
             lappend gpins [list [dict get $d gate] $gxm $it $gy]
         }
-        set x [expr {$x + $iw + $GAP}]
-    }
-    foreach p $placed {
-        if {[lindex $p 0] eq "tap"} { lappend sdpins [list [lindex $p 1] 0 tap 0] }
     }
     # source/drain channel below, row, gate channel above
     set hs [chan_height $sdpins]
@@ -404,8 +444,8 @@ foreach row $rows {
     set y [expr {$rt + $hg}]
 }
 
+
 # ---- capacitor row: bottom plate tapped on its ring, top plate led down on TopMetal1
-set cpins {}
 # centre the mirrored capacitors on the axis
 set cwsym 0.0
 foreach c [concat $capsL $capsR] {
@@ -413,23 +453,29 @@ foreach c [concat $capsL $capsR] {
     set cwsym [expr {$cwsym + $x2 - $x1 + $CGAP}]
 }
 set cwsym [expr {$cwsym - $CGAP}]
-foreach c $caps { lappend cpins [list [dict get $devs $c top] 0 0 c] [list [dict get $devs $c bot] 0 0 c] }
-set hc [chan_height $cpins]
-set yb [expr {$y + $hc + 2.0}]
+# pin abscissae first, to size the channel
 set x [expr {-$cwsym / 2.0}]
 set cpins {}
-set reserved {}
+set cxs {}
 foreach c $caps {
-    set d [dict get $devs $c]
-    lassign [dict get $d bb] x1 y1 x2 y2
-    set ox [expr {$x - $x1}]
-    set oy [expr {$yb - $y1}]
-    getcell [dict get $d cell] child 0 0 parent [q $ox]um [q $oy]um
+    lassign [dict get $devs $c bb] x1 y1 x2 y2
     set W [expr {$x2 - $x1}]
-    set cx [expr {$x + $W / 2.0}]
-    set cy [expr {$yb + ($y2 - $y1) / 2.0}]
     # bottom plate: Via4 in the Metal5 ring, on the side away from the axis
     set bx [expr {$c in $capsL ? $x + 0.3 : $x + $W - 0.3}]
+    lappend cxs [list $c $x $bx [expr {$x + $W / 2.0}]]
+    lappend cpins [list [dict get $devs $c top] [expr {$x + $W / 2.0}] 0 c] [list [dict get $devs $c bot] $bx 0 c]
+    set x [expr {$x + $W + $CGAP}]
+}
+set hc [chan_height $cpins]
+set yb [expr {$y + $hc + 2.0}]
+set cpins {}
+set reserved {}
+foreach cx_ $cxs {
+    lassign $cx_ c x bx cx
+    set d [dict get $devs $c]
+    lassign [dict get $d bb] x1 y1 x2 y2
+    getcell [dict get $d cell] child 0 0 parent [q [expr {$x - $x1}]]um [q [expr {$yb - $y1}]]um
+    set cy [expr {$yb + ($y2 - $y1) / 2.0}]
     via via4 $bx [expr {$yb + 0.3}]
     lappend cpins [list [dict get $d bot] $bx [expr {$yb + 0.3}] c]
     # top plate: TopMetal1 down to a TopVia1 on a Metal5 pad below the plate
@@ -439,10 +485,8 @@ foreach c $caps {
     via via4 $cx [expr {$yb - 1.3}]
     lappend cpins [list [dict get $d top] $cx [expr {$yb - 1.3}] c]
     lappend reserved $bx $cx
-    set x [expr {$x + $W + $CGAP}]
 }
 lappend chans [list [expr {$y + $hc}] -1 $cpins]
-
 
 # ---- wells: one Nwell over each run of one net
 set merged {}
@@ -460,92 +504,205 @@ foreach wl $merged {
     rect nwell [expr {$x1 - 0.31}] [expr {$y1 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
 }
 
-# ---- channels: one Metal3 track a net, Metal2 (Metal4 for capacitors) stubs with vias
+
+# ---- trunks: Metal4, for each net in more than one channel; a mirror pair takes two mirrored
+# slots, any other net a slot on each side of the axis, so that its tracks span the axis evenly
+set signal {l.xp l.xn ln lp outn outp inp inn p.x1 p.x2}
+set present {}
+set allx {}
+set lonex {}      ;# pins of a pair net in channels without its partner
+set evennets {}   ;# nets in a channel with a signal pair
+set chy {}        ;# net -> the channels it is in, by their base
+foreach ch $chans {
+    set seen {}
+    set even 0
+    foreach p [lindex $ch 2] { if {[lindex $p 0] in $signal} { set even 1 } }
+    if {$even} { foreach p [lindex $ch 2] { dict set evennets [lindex $p 0] 1 } }
+    foreach p [lindex $ch 2] {
+        lassign $p net px
+        dict lappend allx $net $px
+        if {$net ni $seen} { lappend seen $net; dict incr present $net }
+    }
+    foreach p [lindex $ch 2] {
+        lassign $p net px
+        if {[dict exists $partner $net] && [dict get $partner $net] ni $seen} { dict lappend lonex $net [expr {abs($px)}] }
+    }
+    foreach net $seen { dict lappend chy $net [lindex $ch 0] }
+}
+proc slot_free {k} {
+    global used reserved KPITCH
+    foreach s [list $k [expr {-$k}]] {
+        if {[dict exists $used $s]} { return 0 }
+        foreach r $reserved { if {abs($s * $KPITCH - $r) < 0.6} { return 0 } }
+    }
+    return 1
+}
+# pad: slots kept empty on either side
+proc slot {x {pad 0}} {
+    global KPITCH used
+    set k [expr {max(1 + $pad, int(round(abs($x) / $KPITCH)))}]
+    while {1} {
+        set ok 1
+        for {set j -$pad} {$j <= $pad} {incr j} { if {![slot_free [expr {$k + $j}]]} { set ok 0 } }
+        if {$ok} break
+        incr k
+    }
+    for {set j -$pad} {$j <= $pad} {incr j} { dict set used [expr {$k + $j}] 1; dict set used [expr {-$k - $j}] 1 }
+    return [expr {$k * $KPITCH}]
+}
+proc centre {net} {
+    global allx
+    set xs [dict get $allx $net]
+    return [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+set used {}
+set trunk {}
+# the latch's pairs first, nearest their own pins; the stage-1 nodes and preamp outputs with an
+# empty slot either side
+foreach pair [lreverse $mirrors] {
+    lassign $pair a b
+    if {![dict exists $present $a] || max([dict get $present $a], [dict get $present $b]) < 2} continue
+    # beyond the pins a net has alone, so that its track there passes no stub of the other pairs
+    set x [centre $a]
+    foreach n $pair { if {[dict exists $lonex $n]} { set x [expr {max(abs($x), [tcl::mathfunc::max {*}[dict get $lonex $n]] + 1.0)}] } }
+    # the preamp outputs pass the latch rows outside all their pins, clear of its clocks
+    if {$a eq "outn"} {
+        set ys [dict get $chy $a]
+        foreach ch $chans {
+            set yc [lindex $ch 0]
+            if {$yc < [tcl::mathfunc::min {*}$ys] || $yc > [tcl::mathfunc::max {*}$ys]} continue
+            set here 0
+            foreach p [lindex $ch 2] { if {[lindex $p 0] in $pair} { set here 1 } }
+            if {$here} continue
+            foreach p [lindex $ch 2] { set x [expr {max(abs($x), abs([lindex $p 1]) + 2.0)}] }
+        }
+    }
+    set s [slot $x [expr {$a in {l.xp outn}}]]
+    dict set trunk $a [list [expr {-$s}]]
+    dict set trunk $b [list $s]
+}
+# a net that meets no signal pair: one slot near its pins
+foreach net [lsort [dict keys $present]] {
+    if {[dict exists $trunk $net] || [dict get $present $net] < 2} continue
+    if {[dict exists $evennets $net]} {
+        set s [slot [centre $net]]
+        dict set trunk $net [list [expr {-$s}] $s]
+        continue
+    }
+    set k0 [expr {int(round([centre $net] / $KPITCH))}]
+    for {set j 0} {1} {incr j} {
+        set k [expr {$k0 + $j}]
+        if {$k != 0 && ![dict exists $used $k]} {
+            set ok 1
+            foreach r $reserved { if {abs($k * $KPITCH - $r) < 0.6} { set ok 0 } }
+            if {$ok} break
+        }
+        set k [expr {$k0 - $j}]
+        if {$k != 0 && ![dict exists $used $k]} {
+            set ok 1
+            foreach r $reserved { if {abs($k * $KPITCH - $r) < 0.6} { set ok 0 } }
+            if {$ok} break
+        }
+    }
+    dict set used $k 1
+    dict set trunk $net [list [expr {$k * $KPITCH}]]
+}
+
+# ---- channels: Metal3 tracks on the levels, Metal2 (Metal4 for capacitors) stubs with vias
+# a mirror pair's tracks are each other's mirror image; in a channel with a signal pair any other
+# net's track spans -X to X
 set tracks {}     ;# net -> list of {y x1 x2}
 foreach ch $chans {
     lassign $ch yb0 dir pins
-    set nets {}
-    foreach p [lsort -real -index 1 $pins] { if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] } }
-    set i 0
-    foreach net $nets {
-        set ty [expr {$yb0 + $dir * (0.9 + $i * $PITCH)}]
-        set xs {}
-        foreach p $pins {
-            lassign $p pn px py side
-            if {$pn ne $net} continue
-            lappend xs $px
-            if {$side eq "c"} {
-                rect metal4 [expr {$px - 0.15}] [expr {$ty - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-                via via3 $px $ty
-            } elseif {$dir < 0} {
-                rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
-                via via2 $px $ty
-            } else {
-                rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
-                via via2 $px $ty
+    set ext {}
+    set even 0
+    foreach p $pins {
+        dict lappend ext [lindex $p 0] [lindex $p 1]
+        if {[lindex $p 0] in $signal} { set even 1 }
+    }
+    foreach net [dict keys $ext] {
+        if {[dict exists $trunk $net]} { dict lappend ext $net {*}[dict get $trunk $net] }
+    }
+    set span {}
+    foreach net [dict keys $ext] {
+        set xs [dict get $ext $net]
+        if {[dict exists $partner $net] && [dict exists $ext [dict get $partner $net]]} {
+            foreach x [dict get $ext [dict get $partner $net]] { lappend xs [expr {-$x}] }
+            dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        } elseif {[dict exists $partner $net] || !$even} {
+            set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+            # reaching a signal trunk that passes here, it reaches its mirror image too
+            foreach sn $signal {
+                if {![dict exists $trunk $sn] || $sn eq $net} continue
+                set ys [dict get $chy $sn]
+                if {$yb0 < [tcl::mathfunc::min {*}$ys] - 0.1 || $yb0 > [tcl::mathfunc::max {*}$ys] + 0.1} continue
+                set t [expr {abs([dict get $trunk $sn])}]
+                if {$x2 > $t - 1.0 || $x1 < 1.0 - $t} { set x1 [expr {min($x1, -$x2)}]; set x2 [expr {-$x1}] }
             }
+            dict set span $net [list $x1 $x2]
+        } else {
+            set X 0.0
+            foreach x $xs { set X [expr {max($X, abs($x))}] }
+            dict set span $net [list [expr {-$X}] $X]
         }
-        dict lappend tracks $net [list $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set i 0
+    foreach lv [levels $pins 1] {
+        set ty [expr {$yb0 + $dir * (0.9 + $i * $PITCH)}]
+        foreach net $lv {
+            # a shield: vss over the pair's extent, to the nearest vss trunk
+            if {[lindex $net 0] eq "shield"} {
+                lassign $net - a b
+                set x1 [tcl::mathfunc::min {*}[dict get $span $a] {*}[dict get $span $b]]
+                set x2 [tcl::mathfunc::max {*}[dict get $span $a] {*}[dict get $span $b]]
+                set vx [tcl::mathfunc::max {*}[dict get $trunk vss]]
+                dict lappend tracks vss [list $ty [expr {min($x1, -$vx)}] [expr {max($x2, $vx)}]]
+                continue
+            }
+            foreach p $pins {
+                lassign $p pn px py side
+                if {$pn ne $net} continue
+                if {$side eq "c"} {
+                    rect metal4 [expr {$px - 0.15}] [expr {$ty - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+                    via via3 $px $ty
+                } elseif {$dir < 0} {
+                    rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+                    via via2 $px $ty
+                } else {
+                    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+                    via via2 $px $ty
+                }
+            }
+            dict lappend tracks $net [list $ty {*}[dict get $span $net]]
+        }
         incr i
     }
 }
 
-# ---- trunks: a Metal4 slot for each net on more than one track
-proc slot_free {k} {
-    global used reserved KPITCH
-    if {[dict exists $used $k]} { return 0 }
-    foreach r $reserved { if {abs($k * $KPITCH - $r) < 0.6} { return 0 } }
-    return 1
-}
-proc centre {net} {
-    global tracks
-    set s 0.0; set n 0
-    foreach t [dict get $tracks $net] { set s [expr {$s + [lindex $t 1] + [lindex $t 2]}]; incr n 2 }
-    return [expr {$s / $n}]
-}
-set used {}
-set trunk {}
-foreach pair $mirrors {
-    lassign $pair a b
-    if {![dict exists $tracks $a] || [llength [dict get $tracks $a]] < 2} continue
-    set k0 [expr {max(1, int(round(abs([centre $a]) / $KPITCH)))}]
-    set sa [expr {[centre $a] < 0 ? -1 : 1}]
-    for {set k $k0} {1} {incr k} {
-        if {[slot_free $k] && [slot_free [expr {-$k}]]} break
-    }
-    dict set used $k 1; dict set used [expr {-$k}] 1
-    dict set trunk $a [expr {$sa * $k * $KPITCH}]
-    dict set trunk $b [expr {-$sa * $k * $KPITCH}]
-}
-foreach net [lsort [dict keys $tracks]] {
-    if {[dict exists $trunk $net] || [llength [dict get $tracks $net]] < 2} continue
-    set k0 [expr {int(round([centre $net] / $KPITCH))}]
-    for {set j 0} {1} {incr j} {
-        if {[slot_free [expr {$k0 + $j}]]} { set k [expr {$k0 + $j}]; break }
-        if {[slot_free [expr {$k0 - $j}]]} { set k [expr {$k0 - $j}]; break }
-    }
-    dict set used $k 1
-    dict set trunk $net [expr {$k * $KPITCH}]
-}
-
-# draw the tracks, reaching their trunk, and the trunks
+# draw the tracks, with a via on each of their trunks, and the trunks
 foreach net [dict keys $tracks] {
     set ys {}
     foreach t [dict get $tracks $net] {
         lassign $t ty x1 x2
         if {[dict exists $trunk $net]} {
-            set tx [dict get $trunk $net]
-            set x1 [expr {min($x1, $tx)}]; set x2 [expr {max($x2, $tx)}]
-            via via3 $tx $ty
+            foreach tx [dict get $trunk $net] { via via3 $tx $ty }
         }
-        if {$x2 - $x1 < 0.6} { set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]; set x2 [expr {$x1 + 0.6}] }
-        rect metal3 [expr {$x1 - 0.25}] [expr {$ty - $TW / 2.0}] [expr {$x2 + 0.25}] [expr {$ty + $TW / 2.0}]
+        # short: lengthen away from the axis, clear of a mirrored partner on the same level
+        if {$x2 - $x1 < 0.6} {
+            if {$x2 < 0} { set x1 [expr {$x2 - 0.6}] } elseif {$x1 > 0} { set x2 [expr {$x1 + 0.6}] } \
+            else { set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]; set x2 [expr {$x1 + 0.6}] }
+        }
+        # a track on one side ends short of the axis, where its partner may share the level
+        set e1 [expr {$x1 > 0 ? min(0.25, $x1 - 0.105) : 0.25}]
+        set e2 [expr {$x2 < 0 ? min(0.25, -$x2 - 0.105) : 0.25}]
+        rect metal3 [expr {$x1 - $e1}] [expr {$ty - $TW / 2.0}] [expr {$x2 + $e2}] [expr {$ty + $TW / 2.0}]
         lappend ys $ty
     }
     if {[dict exists $trunk $net]} {
-        set tx [dict get $trunk $net]
-        rect metal4 [expr {$tx - $KW / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$tx + $KW / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach tx [dict get $trunk $net] {
+            rect metal4 [expr {$tx - $KW / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+                [expr {$tx + $KW / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        }
     }
 }
 
@@ -555,7 +712,7 @@ set n 0
 foreach net [concat $ports {outp outn lp ln}] {
     if {![dict exists $tracks $net]} { error "net $net has no track" }
     if {[dict exists $trunk $net]} {
-        set tx [dict get $trunk $net]
+        set tx [lindex [dict get $trunk $net] 0]
         set ty [lindex [lsort -real -index 0 [dict get $tracks $net]] 0 0]
         box [q [expr {$tx - 0.1}]]um [q [expr {$ty - 0.1}]]um [q [expr {$tx + 0.1}]]um [q [expr {$ty + 0.1}]]um
         label $net c metal4
