@@ -238,3 +238,38 @@ ties between. Run: `signoff run signoff/core.toml --only drc`.
 Seen: outn had 17 fF to vdd against 1.7 fF on outp.
 Cause: the outn track ran beside the vdd Metal3 track for 131 um at 0.36 um spacing.
 Fix: track pitch from 0.6 to 0.8 um: 40.3 and 39.2 fF in all. Run: the extracted core, per net.
+
+## The extracted core decided 300 ns late
+Seen: the decision bench at tt gave 500.5 to 544.2 ns on the extracted core against 206.8 to 250.5 ns
+on the schematic, and the lines needed about 40 mV more at the latch input than the schematic
+(`signoff sim ... decision --corner tt`, with and without `--schematic`).
+Cause: the first drawn latch was not mirror-symmetric: rstb, the tail, azo and azob coupled 0.6 to
+1.2 fF more to one stage-1 node than to the other. Once that was mended, stage 1 decided on the right
+clock, but its falling node, with 12 fF of wiring on top of its 20 fF capacitor, reached only about
+0.7 V in half a clock, and stage 2 flipped about four clocks late.
+Fix: mirror-symmetric latch placement and routing (every switching net now within 0.1 fF of both
+nodes of each pair), with the 3 uA stage-1 tail below: 231.8 to 275.5 ns extracted against 194.2 to
+238.0 ns on the schematic at tt. The schematic runs now carry the extraction's wiring on the core's
+inner nets (circuit/core_wireload.spice).
+
+## Latch stage 2 did not flip with the supplies apart
+Seen: at ff, 100 C, vdd 1.32 V, vddd 1.08 V the latch bench found no decision at all, and the decision
+bench none within its window; at ff, 100 C, wcs passives the latch bench made 7 wrong decisions
+(`make crossings`, latch and decision benches).
+Cause: stage 1 rests one load Vsg below vdd and stage 2's PMOS set devices sit on vddd, so with vdd
+above vddd the falling stage-1 node must fall 0.24 V further before a set device turns on; with
+1.5 uA and 20 fF it did not get there in half a clock.
+Attempts, each on the latch bench at tt, ss_cold, both supply crossings, ff_hot with wcs and ss_cold
+with bcs passives: stage-1 capacitors 10 fF (ff_hot_apart 20 errors); tail 3 uA (ss_cold: the last
+decision stood, since the 0.5 um reset device could not equalise nodes resting near 0.6 V); tail
+2.25 uA (ss_cold 21 errors); tail 3 uA with longer set devices (ss_cold none decided); vrl 0.70 V
+(no change); tail 3 uA with a 2 um reset device: no error anywhere, 21.8 ns at ff_hot_apart and
+28.9 ns at ss_cold_apart, where the decision is taken one clock later.
+Fix: the last of these. Column power at tt rose from 4.95 to 7.81 uW (schematic decision bench).
+
+## Preamp gain above 20 with ss devices and bcs passives
+Seen: gain 20.70 to 20.92 at ss, -20 C, 1.08 V with bcs resistors and capacitors (`make crossings`).
+Cause: the constant-gm bias raises the pair's gm as the kit resistor falls, while the triode loads
+follow the PMOS threshold; the 8u/0.5u pair had raised the gain to 14.0 to 16.4 over the corners.
+Fix: triode devices from 23 to 19.5 um: 8.92 at ff, 100 C, wcs and 18.08 at ss, -20 C, bcs; 10.6 to
+14.1 at the locked corners (schematic preamp bench).
