@@ -28,7 +28,7 @@ build/rtl/reset_tb.vvp: $(COUNTER_RTL) tb/reset_tb.sv | build/rtl
 	$(IVERILOG) -s reset_tb -o $@ $^
 
 # the main job: the whole column at the typical corner, printing its codes
-column: rtl
+column: rtl layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 
 logic: logic-bench logic-reset logic-cosim

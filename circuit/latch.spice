@@ -15,12 +15,12 @@ XB3P rstb ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMT tail vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * input pair, weak inversion
-* 1 um2 each: 3.9 mV sigma, 0.3 mV at the preamp input. Once the latch has decided, the device on
-* the low stage-1 node has its drain at the tail: it carries no current, but its channel is inverted
-* and tunnels into its storage node for a whole line (30 pA at ff_hot as 1.5u/1u); 1 um2 and Cst of
-* 300 fF keep that drift small.
-XM1 xn lp tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 xp ln tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u/0.3u: 5 mV sigma, 0.45 mV at the preamp input. Once the latch has decided, the device on the
+* low stage-1 node has its drain at the tail: it carries no current, but its channel is inverted
+* and tunnels into its storage node for a whole line. That goes about as I * L^2: 19 pA on average
+* at ff_hot as 1u/1u at 3 uA, 4 pA as 2u/0.3u.
+XM1 xn lp tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2 xp ln tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cross-coupled loads, 1 um2 each
 XM6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -59,15 +59,15 @@ set A_CST_W    14.1
 set A_CST_L    14.1
 set A_SW_W     0.3
 set A_SW_L     0.13
-# latch: clock buffers, tail (in two halves), pair (w=1u in two halves), loads, reset, stage 2,
+# latch: clock buffers, tail (in two halves), pair (w=2u in two halves), loads, reset, stage 2,
 # feet, output buffer
 set L_BUF_L    0.13
 set L_BUFN_W   0.15
 set L_BUFP_W   0.3
 set L_TAIL_W   12.0
 set L_TAIL_L   6.0
-set L_PAIR_W   0.5
-set L_PAIR_L   1.0
+set L_PAIR_W   1.0
+set L_PAIR_L   0.3
 set L_LOAD_W   2.0
 set L_LOAD_L   0.5
 set L_RST_W    2.0
