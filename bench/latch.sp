@@ -30,8 +30,8 @@ vsn sn 0 pwl(0 {vcs} 250n {vcs} 251n {vcs+a/2} 300n {vcs+a/2} 301n {vcs-a/2} 350
 + 651n {vcs+r/2} 700n {vcs+r/2} 3700n {vcs-r/2} 6700n {vcs+r/2})
 rsp sp op 100k
 rsn sn on 100k
-xcp lp op cap_cmim w=14.1u l=14.1u
-xcn ln on cap_cmim w=14.1u l=14.1u
+xcp lp op cap_cmim w=17.3u l=17.3u
+xcn ln on cap_cmim w=17.3u l=17.3u
 
 * storage reset to vrl, released during the fifth clock-high phase
 vrls vrls 0 {vrl}

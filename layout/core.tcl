@@ -55,8 +55,8 @@ set P_CV_L     14.0
 set A_DRVP_W   0.5
 set A_DRVN_W   0.3
 set A_DRV_L    0.13
-set A_CST_W    14.1
-set A_CST_L    14.1
+set A_CST_W    17.3
+set A_CST_L    17.3
 set A_SW_W     0.3
 set A_SW_L     0.13
 # latch: clock buffers, tail (in two halves), pair (w=2u in two halves), loads, reset, stage 2,

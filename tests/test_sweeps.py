@@ -129,3 +129,20 @@ def test_decision_printed_as_window_length_is_no_decision(tmp_path):
     post = "delay_ns = 450.50\ndelay_ns = 444.20\nramp_kick_uv = 14\n"
     run = sweeps.read_run("decision", "tt", run_folder(tmp_path, "tt", {"run.log": log, "post.log": post}))
     assert run.ok
+
+
+def test_stopped_sweep_names_unfinished_and_unstarted_seeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "ROOT", str(tmp_path))
+    part = tmp_path / sweeps.OUT / "transfer" / "tt"
+    base = part / "spec" / "transfer"
+    done, cut = base / "tt_vin_0.45_sample_1", base / "tt_vin_0.45_sample_2"
+    for folder in (done, cut):
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("line vin=0.45\n")
+    (done / "post.log").write_text("raw_code = 16\nvalid = 1\nrange_err = 0\ncode_error_lsb = 0\n")
+    (part / "sweep.json").write_text('{"returncode": 143, "stopped": true}')
+    (part / "signoff.out").write_text("")
+    points = [f"tt vin=0.45 sample {seed}" for seed in (1, 2, 3)]
+    _, runs = sweeps.collect("transfer/tt", ["transfer"], points)
+    assert [run.fault for run in runs] == ["", "not run to its end: the sweep was stopped at its time limit",
+                                           "not started: the sweep was stopped at its time limit"]

@@ -143,8 +143,9 @@ little; the latch input pair 1u/1u (0.5u/0.5u drifted least but put the residual
 tt). Now 13 pA on 2 pF and 7 pA on 310 fF. A keeper current on the cut-off pair device's drain, tried
 against its overlap term, took the gain flatness to 6.4% at ff_hot and was dropped.
 Runs (schematic, ff_hot): 8u/0.5u pair with Cs 1 pF and Cst 150 fF gave -1 LSB, with drift 353 uV on
-the gate nodes and 204 uV on the storage nodes, referred to the pixel; the final sizes give 0 LSB
-with 179 and 139 uV (0.64 LSB together), the drift printed by the hold bench's measure.hold.
+the gate nodes and 204 uV on the storage nodes, referred to the pixel; the sizes above gave 0 LSB
+with 179 and 139 uV (0.64 LSB together), the drift printed by the hold bench's measure.hold. The
+latch's later 3 uA tail undid part of this (next entries).
 
 ## Noise estimate over its limit, and counted for one decision
 Seen: 268.4 uVrms at tt for one comparison, and about 317 uV for the code, which holds two decisions
@@ -273,3 +274,16 @@ Cause: the constant-gm bias raises the pair's gm as the kit resistor falls, whil
 follow the PMOS threshold; the 8u/0.5u pair had raised the gain to 14.0 to 16.4 over the corners.
 Fix: triode devices from 23 to 19.5 um: 8.92 at ff, 100 C, wcs and 18.08 at ss, -20 C, bcs; 10.6 to
 14.1 at the locked corners (schematic preamp bench).
+
+## The 3 uA latch tail tripled the storage nodes' drift
+Seen: the hold line at ff_hot read -2 LSB, with 597 uV of drift on the storage nodes referred to the
+pixel (198 uV on the gate nodes), after the latch tail went from 1.5 to 3 uA
+(`signoff sim ... hold --corner ff_hot --schematic`).
+Cause: the latch input device on the low stage-1 node carries no current but keeps its channel
+inverted at the gate voltage that the conducting side needs for 3 uA, plus the stored difference;
+its tunnelling into ln averaged 19 pA over a clock at ff_hot.
+Fix: the latch input pair from 1u/1u to 2u/0.3u, the same area and so the same offset, with a quarter
+of the tunnelling (4 pA; the current goes about as I * L^2), and Cst from 300 to 450 fF. The line then
+read -1 LSB with 197 and 189 uV (0.77 LSB together); with Cst at 300 fF it was 278 uV on the storage
+nodes. The half-LSB aim is not reached. Runs: scratch hold-node tables of each pair size at ff_hot,
+then the hold bench on the schematic.
