@@ -1,99 +1,188 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and again later by a second reading of
-the plan against the specification. Each row gives the failing case, its severity, the fix taken into
-the design, and the test or run that covers it. Results and open items are tracked in docs/review.md
-and signoff/pending.
+The plan was reviewed by reading before any circuit was drawn (R1 to R12), by a second reading of the
+plan against the specification (C1, C2), and again once the first whole column had been read and run
+(R13 to R23). Each row gives the failing case, its severity, the fix taken into the design, the test
+or run that covers it, and what that run gave. Unless a row says otherwise the results come from the
+clean-clone sign-off run named in doc/datasheet.md, on the extracted core with the sampler and bias as
+schematics. Open items are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 28 24
+   :widths: 5 27 7 24 18 19
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Result
    * - R1
-     - A window shorter than 32 steps: the raw count goes negative, clamps to 0, and the code reads +8 LSB.
+     - A window shorter than 32 steps: the raw count goes negative, clamps to 0, and the code reads
+       +8 LSB.
      - high
      - Windows start 48 steps above the expected crossing.
      - column and transfer benches print raw_code; tests/test_measure.py known window
+     - raw_code 15 to 17 on every line; tests pass
    * - R2
      - A stale high decision stops the reference conversion at count 0 (+37 LSB, no flag).
      - high
      - Ramp at +32 steps 8 clocks before cal and conv; arm-then-stop counter; range_err; valid only
        after a complete reference conversion.
-     - tb/counter_tb.sv cases; column_stale bench (row function_stale_tt)
+     - tb/counter_tb.sv cases (make logic-bench); column_stale bench, row function_stale_tt
+     - 0 failures of 135 checks; function_stale_tt @STALE@
    * - R3
      - The noise estimate left out frozen and per-decision terms and came to 200 to 220 uV.
      - high
-     - Cs 1 pF a side; every term printed with the root-sum-square.
+     - Cs large enough (now 2 pF a side); every term printed.
      - noise command; tests/test_noise.py known kT/C
+     - every term printed; see R14 and R23
    * - R4
      - Residual offset judged at tt only, while the lowest gain is at ss_cold.
      - medium
      - The row runs 30 seeds at each of the three corners, 5 us each.
      - offset bench, row residual_offset
+     - @OFFSET@
    * - R5
      - A model with one coupling factor and constant gain, delay and offset shows no error after
        correction by construction.
      - medium
      - Separate a_p and a_n; A, tau and vos at both ends of the common-mode range, per corner and seed.
-     - model test with a known a_p/a_n mismatch (model not built yet)
+     - model test with a known a_p/a_n mismatch
+     - open: the model is not built yet
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
-     - 1 pF a side; column gain mismatch reported by the fixed-pattern-noise row.
-     - transfer over 30 seeds at 450 mV as a make target (not built yet)
+     - Cs of 1 pF, now 2 pF, a side; column gain mismatch reported by the fixed-pattern-noise row.
+     - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); row
+       transfer_mismatch (5 seeds at each corner, in CI)
+     - transfer_mismatch @MISMATCH@; the 30-seed record ran 12, 10 and 12 seeds at tt, ss_cold and
+       ff_hot on an earlier latch (worst -1, +1, -1 LSB, no miss); the rest did not run
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
      - high
      - vaz from vcm through a pair replica; switch gates driven from vdd.
-     - preamp bench at both ends of the range, every corner
+     - preamp bench at both ends of the range, every corner; make crossings at ff, 100 C, 1.08 V
+     - preamp_gain @GAIN@; 11.8 to 12.0 at ff, 100 C, 1.08 V (doc/crossings.md)
    * - R8
      - Gain that moves with the input common mode moves the stored offset (0.26 mV at ss_cold).
      - high
-     - Gain flat to 1% over the range; pair area at least 16 um2.
-     - preamp bench prints gain_flatness_pct; transfer on the worst-offset seed (not built yet)
+     - Cascoded pair and regulated tail; gain flat over the range.
+     - preamp bench prints gain_flatness_pct; row transfer_mismatch
+     - flatness @FLAT@, over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
+       transfer_mismatch @MISMATCH@
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
      - Array loads switched by az and azo in every bench; vaz buffered; first auto-zero held until
        the lines settle.
-     - column bench from enable; startup bench
+     - column bench from enable; startup bench with bench/array_load.inc
+     - function @FUNCTION@; bias_startup @STARTUP@
    * - R10
      - Clock quantization decides the model agreement by chance of phase.
      - medium
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
+     - decision_delay @DELAY@; the agreement is open (model not built)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
      - high
      - PMOS switches held at vdd when off; vrl at least 0.55 V.
      - hold bench at ff_hot (row hold_ff_hot)
+     - see R13
    * - R12
      - 90 offset runs of 2 minutes and full-length lines take 35 minutes or more.
      - medium
-     - 5 us offset deck, windowed lines, short block benches for the model.
+     - 5 us offset deck, windowed lines, short block benches.
      - .ci/run prints its wall time
+     - @CITIME@
+   * - R13
+     - A whole-length 450 mV line at ff_hot read -6 LSB: leakage on the gate and storage nodes.
+     - high
+     - Each term at its cause (doc/failures.md, with the table of currents): pair 8u/0.5u, narrow
+       switches, Cs 2 pF, Cst 450 fF, latch input pair 2u/0.3u.
+     - row hold_ff_hot, whose bench prints the drift of inp - inn and lp - ln; make crossings runs
+       the same line at tt and ss_cold
+     - hold_ff_hot @HOLD@; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
+       earlier latch (doc/crossings.md)
+   * - R14
+     - The noise estimate read 268.4 uVrms against 200.
+     - high
+     - 150 fF on each preamp output, 20 fF on each latch stage-1 node, Cs 2 pF, Cst 450 fF.
+     - row input_noise, every term printed
+     - @NOISE@
+   * - R15
+     - A line converted across an enable drop read valid and 16 LSB off.
+     - high
+     - The counter takes en; en low clears the held reference and valid; a guard of 256 clocks from
+       en to az falling.
+     - tb/counter_tb.sv (en low in each phase, az 255 and 256 clocks after en, en high at reset
+       release, a reset pulse with en steady); rows enable_drop_tt and enable_recovery_tt
+     - 0 failures; @ENABLE@
+   * - R16
+     - The vaz and vrl drivers had no stability shown, while their loads change many times over.
+     - high
+     - Their phase margins printed at both loads.
+     - row cm_loop_stability (seven loops and loads)
+     - @PM@
+   * - R17
+     - Benches read currents from device names, which extraction renames.
+     - medium
+     - Currents from the benches' own supply sources.
+     - preamp and core_dc benches on the extracted core
+     - both run on the extracted core; no device probe is left
+   * - R18
+     - The longest run started last; every deck stepped at 1 ns.
+     - medium
+     - Each transient deck sets its own maximum step; the hold row first among the project's rows.
+     - .ci/run's wall time
+     - @CITIME@; a larger step did not shorten the line decks (doc/failures.md)
+   * - R19
+     - The vbn line fed nothing and drew 24 uA.
+     - low
+     - Line, diode and port removed.
+     - column and startup benches without it
+     - function @FUNCTION@
+   * - R20
+     - The enable guard, timed to the end of the reference conversion, failed every line bench.
+     - high
+     - The guard runs from en rising to az falling; every line bench holds its first az 264 clocks.
+     - tb/counter_tb.sv cases; all line benches
+     - 0 failures; every line valid
+   * - R21
+     - A vddd-level en on the bias's PMOS gates: gain 8.38 at ff_hot, vdd 1.32 V, vddd 1.08 V.
+     - high
+     - en level-shifted to vdd inside the bias.
+     - rows preamp_gain_supplies_apart and bias_startup_supplies_apart; make crossings
+     - @APART@; the core's own vdd-side drivers still draw about 0.6 uA more at that crossing
+       (inverters on vdd with vddd-level inputs), not yet mended
+   * - R22
+     - With the core drawn, the noise command lost its schematic parts.
+     - medium
+     - The command lists sampler and bias and includes the core and its parts itself, with the
+       core's wire loads from circuit/core_wireload.spice.
+     - row input_noise with the core's layout key set; tests/test_noise.py reads Cst from the
+       schematic
+     - runs on the schematic; tests pass
+   * - R23
+     - The estimate counted one decision, while the code holds two.
+     - high
+     - Both the code's noise and one comparison's noise printed under input_uvrms.
+     - row input_noise; tests/test_noise.py known frozen and per-decision terms
+     - @NOISE@
    * - C1
-     - With 0.15 V on the weak-inversion pair at the top of the range, its drain conductance moves
-       the gain by about 13% at ff_hot; a 5 mV preamp offset then shifts the 450 mV crossing by about
-       1.6 LSB, and no row runs the transfer with mismatch.
+     - The pair's drain conductance moved the gain with the input common mode; a 5 mV preamp offset
+       then shifts the 450 mV crossing, and no row ran the transfer with mismatch.
      - high
-     - Cascodes on the pair drains, their gate one PMOS Vsg above the tail; the tail current
-       regulated from a replica so the pair carries the loads' current at any input level.
-     - preamp bench (gain_flatness_pct); 450 mV transfer with a 3-sigma preamp offset at every
-       corner (not built yet)
+     - Cascodes on the pair drains and a tail regulated from a replica.
+     - row transfer_mismatch: 450 mV over 5 fixed seeds at every corner, every sample within 1.5 LSB
+     - @MISMATCH@
    * - C2
-     - At ff_hot a 20 pA leakage difference on the gate nodes drifts 0.95 mV in the 49 us between the
-       reference and the signal crossings at 450 mV; windowed decks and a model without droop hide it.
+     - Gate-node leakage drifts the stored level over the 49 us between the crossings at ff_hot.
      - high
-     - Hold budget of 1 pA difference (PMOS switches at vdd when off); a clamp between the preamp
-       outputs keeps the conducting pair device out of triode, whose gate tunnelling was 1.1 nA at
-       100 C; droop to enter the model.
-     - hold bench at ff_hot (row hold_ff_hot), one 450 mV line with its whole-length signal ramp
+     - See R13.
+     - row hold_ff_hot
+     - @HOLD@; the droop is not in the model yet (model not built)

@@ -7,10 +7,13 @@ difference of a pair away from what coupling alone gives:
     gate drift    = change of (inp - inn) - a * (pix - ramp)
     storage drift = change of (lp - ln) - d * (outp - outn)
 
-from the reference crossing to the signal crossing. The sampler's coupling a and the storage
-divider d come from the pixel transfer, a large step that takes far less time than any leakage
-needs; the preamp gain comes from the ramp's fall just before the signal crossing. Both drifts are
-referred to the pixel, in uV and in LSB; a positive drift makes the crossing early and the code low.
+from the reference crossing to the signal crossing. At the two crossings the nodes sit at nearly
+the same levels, so the small-signal coupling a and storage divider d apply; both, and the preamp
+gain, are fitted while the ramp falls just before the signal crossing.
+Both are referred to the pixel, in uV and in LSB; a positive shift makes the crossing early and the
+code low. The gate-node figure also holds any difference between the two sides' coupling, since the
+pixel and the ramp each move 0.45 V between the crossings: at tt, where nothing leaks, it read 194 uV
+on the extracted core (make crossings), a cause not traced yet.
 """
 import os
 
@@ -44,25 +47,17 @@ def difference(waves, first, second, when):
     return value_at(waves, first, when) - value_at(waves, second, when)
 
 
-def ratio_across(waves, numerator, denominator, before, after):
-    top = difference(waves, *numerator, after) - difference(waves, *numerator, before)
-    bottom = difference(waves, *denominator, after) - difference(waves, *denominator, before)
-    if abs(bottom) < 1e-3:
-        raise MeasureError(f"{denominator} does not move across the transfer")
-    return top / bottom
-
-
-def fitted_gain(waves, start, stop):
-    """Slope of (outp - outn) against (inp - inn) while the ramp falls."""
+def fitted_slope(waves, numerator, denominator, start, stop):
+    """Slope of one difference against another over a window."""
     time = waves["time"]
     mask = (time >= start) & (time <= stop)
     if np.count_nonzero(mask) < 10:
-        raise MeasureError("too few samples to fit the preamp gain")
-    inputs = waves["inp"][mask] - waves["inn"][mask]
-    outputs = waves["outp"][mask] - waves["outn"][mask]
-    if np.ptp(inputs) < 1e-4:
-        raise MeasureError("the inputs do not move before the signal crossing")
-    return float(np.polyfit(inputs, outputs, 1)[0])
+        raise MeasureError("too few samples to fit a slope")
+    across = waves[denominator[0]][mask] - waves[denominator[1]][mask]
+    along = waves[numerator[0]][mask] - waves[numerator[1]][mask]
+    if np.ptp(across) < 1e-4:
+        raise MeasureError(f"{denominator} does not move before the signal crossing")
+    return float(np.polyfit(across, along, 1)[0])
 
 
 def drifts(waves, read, period, threshold, lsb):
@@ -74,10 +69,10 @@ def drifts(waves, read, period, threshold, lsb):
         raise MeasureError("no reference or no signal crossing in dec_q")
     reference, signal = before[-1], after[-1]
 
-    step_from, step_to = transfer - 2 * period, transfer + 10 * period
-    a = ratio_across(waves, ("inp", "inn"), ("pix", "ramp"), step_from, step_to)
-    d = ratio_across(waves, ("lp", "ln"), ("outp", "outn"), step_from, step_to)
-    gain = fitted_gain(waves, signal - 24 * period, signal - 4 * period)
+    start, stop = signal - 24 * period, signal - 4 * period
+    a = fitted_slope(waves, ("inp", "inn"), ("pix", "ramp"), start, stop)
+    d = fitted_slope(waves, ("lp", "ln"), ("outp", "outn"), start, stop)
+    gain = fitted_slope(waves, ("outp", "outn"), ("inp", "inn"), start, stop)
 
     def gate(when):
         return difference(waves, "inp", "inn", when) - a * difference(waves, "pix", "ramp", when)
@@ -85,16 +80,16 @@ def drifts(waves, read, period, threshold, lsb):
     def storage(when):
         return difference(waves, "lp", "ln", when) - d * difference(waves, "outp", "outn", when)
 
-    gate_drift = (gate(signal) - gate(reference)) / a
-    storage_drift = (storage(signal) - storage(reference)) / (d * gain * a)
+    gate_shift = (gate(signal) - gate(reference)) / a
+    storage_shift = (storage(signal) - storage(reference)) / (d * gain * a)
     return {
         "coupling": a,
         "divider": d,
         "gain": gain,
         "held_us": 1e6 * (signal - reference),
-        "gate_drift_uv": 1e6 * gate_drift,
-        "storage_drift_uv": 1e6 * storage_drift,
-        "drift_lsb": (gate_drift + storage_drift) / lsb,
+        "gate_shift_uv": 1e6 * gate_shift,
+        "storage_shift_uv": 1e6 * storage_shift,
+        "shift_lsb": (gate_shift + storage_shift) / lsb,
     }
 
 

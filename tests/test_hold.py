@@ -9,7 +9,7 @@ LSB = 0.5e-3
 A, D, GAIN = 0.97, 0.9, 13.0
 
 
-def line_waves(gate_leak, storage_leak):
+def line_waves(gate_leak, storage_leak, curvature=0.0):
     """A held line: reference crossing near 2.6 us, transfer at 10 us, signal crossing near 57 us.
 
     gate_leak and storage_leak are drift rates in V/s of (inp - inn) and (lp - ln)."""
@@ -19,7 +19,8 @@ def line_waves(gate_leak, storage_leak):
     ramp = (0.616 - fall * np.clip(time - 1e-6, 0, 3e-6)
             + 0.03 * np.clip((time - 8e-6) / 0.1e-6, 0, 1)
             - fall * np.clip(time - 12e-6, 0, 60e-6))
-    gate = A * ((pix - ramp) - 0.3) + gate_leak * time
+    swing = (pix - ramp) - 0.3
+    gate = A * swing + curvature * swing ** 2 + gate_leak * time
     out = GAIN * gate
     latch = D * out + storage_leak * time
     dec_q = np.where(latch > 0, 1.2, 0.0)
@@ -33,7 +34,7 @@ def test_no_leak_no_drift():
     assert result["coupling"] == pytest.approx(A, rel=1e-3)
     assert result["divider"] == pytest.approx(D, rel=1e-3)
     assert result["gain"] == pytest.approx(GAIN, rel=1e-3)
-    assert abs(result["drift_lsb"]) < 0.01
+    assert abs(result["shift_lsb"]) < 0.01
 
 
 def test_gate_leak_is_referred_to_the_pixel():
@@ -41,16 +42,16 @@ def test_gate_leak_is_referred_to_the_pixel():
     result = hold.drifts(line_waves(10.0, 0.0), 59e-6, PERIOD, 0.6, LSB)
     held = result["held_us"] * 1e-6
     assert 50e-6 < held < 56e-6
-    assert result["gate_drift_uv"] == pytest.approx(1e6 * 10.0 * held / A, rel=0.02)
-    assert abs(result["storage_drift_uv"]) < 1.0
-    assert result["drift_lsb"] > 0
+    assert result["gate_shift_uv"] == pytest.approx(1e6 * 10.0 * held / A, rel=0.02)
+    assert abs(result["storage_shift_uv"]) < 1.0
+    assert result["shift_lsb"] > 0
 
 
 def test_storage_leak_divided_by_gain_and_divider():
     result = hold.drifts(line_waves(0.0, -100.0), 59e-6, PERIOD, 0.6, LSB)
     held = result["held_us"] * 1e-6
-    assert result["storage_drift_uv"] == pytest.approx(-1e6 * 100.0 * held / (D * GAIN * A), rel=0.02)
-    assert result["drift_lsb"] < 0
+    assert result["storage_shift_uv"] == pytest.approx(-1e6 * 100.0 * held / (D * GAIN * A), rel=0.02)
+    assert result["shift_lsb"] < 0
 
 
 def test_no_signal_crossing_fails():
@@ -68,3 +69,11 @@ def test_missing_column_fails(tmp_path):
     (tmp_path / "run.log").write_text("levels vddd=1.2 period=5e-08\nline vin=0.45 skipped=0 read=5.9e-05 lsb=0.0005\n")
     with pytest.raises(MeasureError):
         hold.main(str(tmp_path))
+
+
+def test_nonlinear_coupling_is_no_drift():
+    # a coupling that bends over the 0.45 V swing (0.5% of it at full swing) returns to the same
+    # level at both crossings: no leak, no drift
+    result = hold.drifts(line_waves(0.0, 0.0, curvature=0.01), 59e-6, PERIOD, 0.6, LSB)
+    assert abs(result["gate_shift_uv"]) < 5.0
+    assert abs(result["shift_lsb"]) < 0.02

@@ -143,9 +143,9 @@ little; the latch input pair 1u/1u (0.5u/0.5u drifted least but put the residual
 tt). Now 13 pA on 2 pF and 7 pA on 310 fF. A keeper current on the cut-off pair device's drain, tried
 against its overlap term, took the gain flatness to 6.4% at ff_hot and was dropped.
 Runs (schematic, ff_hot): 8u/0.5u pair with Cs 1 pF and Cst 150 fF gave -1 LSB, with drift 353 uV on
-the gate nodes and 204 uV on the storage nodes, referred to the pixel; the sizes above gave 0 LSB
-with 179 and 139 uV (0.64 LSB together), the drift printed by the hold bench's measure.hold. The
-latch's later 3 uA tail undid part of this (next entries).
+the gate nodes and 204 uV on the storage nodes, referred to the pixel (printed by the hold bench's
+measure.hold, then fitted across the pixel transfer); the sizes above gave 0 LSB with 179 and 139 uV.
+The latch's later 3 uA tail undid part of this (next entries).
 
 ## Noise estimate over its limit, and counted for one decision
 Seen: 268.4 uVrms at tt for one comparison, and about 317 uV for the code, which holds two decisions
@@ -284,6 +284,8 @@ inverted at the gate voltage that the conducting side needs for 3 uA, plus the s
 its tunnelling into ln averaged 19 pA over a clock at ff_hot.
 Fix: the latch input pair from 1u/1u to 2u/0.3u, the same area and so the same offset, with a quarter
 of the tunnelling (4 pA; the current goes about as I * L^2), and Cst from 300 to 450 fF. The line then
-read -1 LSB with 197 and 189 uV (0.77 LSB together); with Cst at 300 fF it was 278 uV on the storage
-nodes. The half-LSB aim is not reached. Runs: scratch hold-node tables of each pair size at ff_hot,
+read -1 LSB, with shifts of 197 uV on the gate nodes and 189 uV on the storage nodes (278 uV with Cst
+at 300 fF). The gate-node figure reads 194 uV at tt too, where nothing leaks, so leakage on the gate
+nodes is now a few uV and that 0.39 LSB is a systematic shift whose cause is not traced; the storage
+nodes' 189 uV (0.38 LSB) is leakage. The half-LSB aim is not reached. Runs: scratch hold-node tables of each pair size at ff_hot,
 then the hold bench on the schematic.
