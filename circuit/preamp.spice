@@ -34,8 +34,8 @@ XM6 outn vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMK1 outn outn outp vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2 outp outp outn vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* noise band: 150 fF on each output sets the preamp pole near 80 ns at tt, which holds its
-* per-decision noise and the noise it leaves on the storage capacitors
+* noise band: 150 fF on each output, with the wiring, sets the preamp pole near 110 ns at tt; it holds
+* the per-decision noise and the noise left on the storage capacitors
 XCOP outp vss cap_cmim w=10u l=10u
 XCON outn vss cap_cmim w=10u l=10u
 

@@ -31,7 +31,7 @@ schematics. Open items are listed in signoff/pending.
      - Ramp at +32 steps 8 clocks before cal and conv; arm-then-stop counter; range_err; valid only
        after a complete reference conversion.
      - tb/counter_tb.sv cases (make logic-bench); column_stale bench, row function_stale_tt
-     - 0 failures of 135 checks; function_stale_tt @STALE@
+     - 0 failures of 135 checks; function_stale_tt 0 LSB on both lines
    * - R3
      - The noise estimate left out frozen and per-decision terms and came to 200 to 220 uV.
      - high
@@ -43,7 +43,7 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - The row runs 30 seeds at each of the three corners, 5 us each.
      - offset bench, row residual_offset
-     - @OFFSET@
+     - -1.98 to 2.10 mV (tt), -1.69 to 2.00 mV (ss_cold), -2.00 to 2.21 mV (ff_hot)
    * - R5
      - A model with one coupling factor and constant gain, delay and offset shows no error after
        correction by construction.
@@ -64,13 +64,13 @@ schematics. Open items are listed in signoff/pending.
      - high
      - vaz from vcm through a pair replica; switch gates driven from vdd.
      - preamp bench at both ends of the range, every corner; make crossings at ff, 100 C, 1.08 V
-     - preamp_gain @GAIN@; 11.8 to 12.0 at ff, 100 C, 1.08 V (doc/crossings.md)
+     - preamp_gain 10.58 to 14.05 over the corners; 12.0 to 12.1 at ff, 100 C, 1.08 V (doc/crossings.md, an earlier latch)
    * - R8
      - Gain that moves with the input common mode moves the stored offset (0.26 mV at ss_cold).
      - high
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
-     - flatness @FLAT@, over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
+     - flatness 1.22% (tt), 0.39% (ss_cold), 2.00% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
        transfer_mismatch @MISMATCH@
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
@@ -78,14 +78,14 @@ schematics. Open items are listed in signoff/pending.
      - Array loads switched by az and azo in every bench; vaz buffered; first auto-zero held until
        the lines settle.
      - column bench from enable; startup bench with bench/array_load.inc
-     - function @FUNCTION@; bias_startup @STARTUP@
+     - function 0 LSB on both lines at every corner; bias_startup 5.97 to 6.85 us
    * - R10
      - Clock quantization decides the model agreement by chance of phase.
      - medium
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay @DELAY@; the agreement is open (model not built)
+     - decision_delay worst 313 ns (ss_cold); the agreement is open (model not built)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -106,14 +106,14 @@ schematics. Open items are listed in signoff/pending.
        switches, Cs 2 pF, Cst 450 fF, latch input pair 2u/0.3u.
      - row hold_ff_hot, whose bench prints the drift of inp - inn and lp - ln; make crossings runs
        the same line at tt and ss_cold
-     - hold_ff_hot @HOLD@; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
+     - hold_ff_hot -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 148 uV on the storage nodes; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
        earlier latch (doc/crossings.md)
    * - R14
      - The noise estimate read 268.4 uVrms against 200.
      - high
      - 150 fF on each preamp output, 20 fF on each latch stage-1 node, Cs 2 pF, Cst 450 fF.
      - row input_noise, every term printed
-     - @NOISE@
+     - 138.5 uVrms for the code, 128.9 for one comparison (tt)
    * - R15
      - A line converted across an enable drop read valid and 16 LSB off.
      - high
@@ -121,13 +121,13 @@ schematics. Open items are listed in signoff/pending.
        en to az falling.
      - tb/counter_tb.sv (en low in each phase, az 255 and 256 clocks after en, en high at reset
        release, a reset pulse with en steady); rows enable_drop_tt and enable_recovery_tt
-     - 0 failures; @ENABLE@
+     - 0 failures; the dropped line read valid 0, the next line 0 LSB
    * - R16
      - The vaz and vrl drivers had no stability shown, while their loads change many times over.
      - high
      - Their phase margins printed at both loads.
      - row cm_loop_stability (seven loops and loads)
-     - @PM@
+     - 69.2 to 86.5 deg over the seven loops and three corners
    * - R17
      - Benches read currents from device names, which extraction renames.
      - medium
@@ -145,7 +145,7 @@ schematics. Open items are listed in signoff/pending.
      - low
      - Line, diode and port removed.
      - column and startup benches without it
-     - function @FUNCTION@
+     - function 0 LSB on both lines at every corner
    * - R20
      - The enable guard, timed to the end of the reference conversion, failed every line bench.
      - high
@@ -157,8 +157,8 @@ schematics. Open items are listed in signoff/pending.
      - high
      - en level-shifted to vdd inside the bias.
      - rows preamp_gain_supplies_apart and bias_startup_supplies_apart; make crossings
-     - @APART@; the core's own vdd-side drivers still draw about 0.6 uA more at that crossing
-       (inverters on vdd with vddd-level inputs), not yet mended
+     - preamp gain 10.58 to 10.79 and start-up within 6.85 us at ff_hot with vdd 1.32 V and vddd 1.08 V; no wrong latch decision with the supplies apart either way; the core's inverters on vdd with vddd-level inputs drew 0.62 uA more at that crossing
+       (preamp bench, before the latch change), not yet mended
    * - R22
      - With the core drawn, the noise command lost its schematic parts.
      - medium
@@ -172,7 +172,7 @@ schematics. Open items are listed in signoff/pending.
      - high
      - Both the code's noise and one comparison's noise printed under input_uvrms.
      - row input_noise; tests/test_noise.py known frozen and per-decision terms
-     - @NOISE@
+     - 138.5 uVrms for the code, 128.9 for one comparison (tt)
    * - C1
      - The pair's drain conductance moved the gain with the input common mode; a 5 mV preamp offset
        then shifts the 450 mV crossing, and no row ran the transfer with mismatch.
@@ -185,4 +185,4 @@ schematics. Open items are listed in signoff/pending.
      - high
      - See R13.
      - row hold_ff_hot
-     - @HOLD@; the droop is not in the model yet (model not built)
+     - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 148 uV on the storage nodes; the droop is not in the model yet (model not built)

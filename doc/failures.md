@@ -289,3 +289,25 @@ at 300 fF). The gate-node figure reads 194 uV at tt too, where nothing leaks, so
 nodes is now a few uV and that 0.39 LSB is a systematic shift whose cause is not traced; the storage
 nodes' 189 uV (0.38 LSB) is leakage. The half-LSB aim is not reached. Runs: scratch hold-node tables of each pair size at ff_hot,
 then the hold bench on the schematic.
+
+## The mismatch transfer row ran at tt only
+Seen: the first clean-clone run simulated the 450 mV transfer over its 5 seeds at tt alone.
+Cause: a row with samples runs at the typical corner unless it names its corners.
+Fix: the row lists tt, ss_cold and ff_hot. Run: the clean-clone `.ci/run` (2434 s, exit 0).
+
+## CI over its 30-minute aim
+Seen: the clean-clone `.ci/run` took 2434 s on 8 cores; the whole-length hold line started at 20.5
+minutes, once every locked run had started, and ran 20 minutes on its own.
+Cause: every line deck now holds its first az for 264 clocks, which lengthened the hold line to about
+70 us, and the line decks' time is set by the clock edges, not by their maximum step.
+Fix: none yet; the hold row is the first of the project's rows, so it starts as early as the order of
+the rows allows.
+
+## Start-up bench stops at the start of its supply ramp with ff devices and wcs passives
+Seen: "Timestep too small" at 0.26 ns (node vml2#branch) in the supply-ramp case, ff devices with
+wcs resistors and capacitors at 27 C and 1.2 V (`make crossings`; `signoff sim build/crossings.toml
+startup --corner ff_wcs`).
+Cause: not found. The run stops as the supplies leave 0 V, at a different probe source each time.
+Attempts: the supply ramp delayed by 10 ns (stopped at 10.06 ns, vmb2#branch); 1 kOhm in series with
+the two probe sources (stopped at 3.2 ns, vb2#branch); a 20 ns largest step (stopped at 0.26 ns).
+Fix: none yet; listed in signoff/pending. The locked corners and ff_hot with the supplies apart run.
