@@ -57,7 +57,7 @@ schematics. Open items are listed in signoff/pending.
      - Cs of 1 pF, now 2 pF, a side; column gain mismatch reported by the fixed-pattern-noise row.
      - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); row
        transfer_mismatch (5 seeds at each corner, in CI)
-     - transfer_mismatch @MISMATCH@; the 30-seed record ran 12, 10 and 12 seeds at tt, ss_cold and
+     - transfer_mismatch 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending; the 30-seed record ran 12, 10 and 12 seeds at tt, ss_cold and
        ff_hot on an earlier latch (worst -1, +1, -1 LSB, no miss); the rest did not run
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
@@ -71,7 +71,7 @@ schematics. Open items are listed in signoff/pending.
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
      - flatness 1.22% (tt), 0.39% (ss_cold), 2.00% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
-       transfer_mismatch @MISMATCH@
+       transfer_mismatch 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
@@ -98,7 +98,7 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - 5 us offset deck, windowed lines, short block benches.
      - .ci/run prints its wall time
-     - @CITIME@
+     - 2434 s (commit edaa405, the mismatch row then at tt only) and about 3010 s (commit 061f57b, the row at every corner), both over the 30-minute aim
    * - R13
      - A whole-length 450 mV line at ff_hot read -6 LSB: leakage on the gate and storage nodes.
      - high
@@ -106,7 +106,7 @@ schematics. Open items are listed in signoff/pending.
        switches, Cs 2 pF, Cst 450 fF, latch input pair 2u/0.3u.
      - row hold_ff_hot, whose bench prints the drift of inp - inn and lp - ln; make crossings runs
        the same line at tt and ss_cold
-     - hold_ff_hot -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 148 uV on the storage nodes; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
+     - hold_ff_hot -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
        earlier latch (doc/crossings.md)
    * - R14
      - The noise estimate read 268.4 uVrms against 200.
@@ -139,7 +139,7 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - Each transient deck sets its own maximum step; the hold row first among the project's rows.
      - .ci/run's wall time
-     - @CITIME@; a larger step did not shorten the line decks (doc/failures.md)
+     - 2434 s (commit edaa405, the mismatch row then at tt only) and about 3010 s (commit 061f57b, the row at every corner), both over the 30-minute aim; a larger step did not shorten the line decks (doc/failures.md)
    * - R19
      - The vbn line fed nothing and drew 24 uA.
      - low
@@ -179,10 +179,10 @@ schematics. Open items are listed in signoff/pending.
      - high
      - Cascodes on the pair drains and a tail regulated from a replica.
      - row transfer_mismatch: 450 mV over 5 fixed seeds at every corner, every sample within 1.5 LSB
-     - @MISMATCH@
+     - 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending
    * - C2
      - Gate-node leakage drifts the stored level over the 49 us between the crossings at ff_hot.
      - high
      - See R13.
      - row hold_ff_hot
-     - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 148 uV on the storage nodes; the droop is not in the model yet (model not built)
+     - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes; the droop is not in the model yet (model not built)

@@ -37,15 +37,15 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 
 The figures below come from the clean-clone run of `.ci/run` named in doc/datasheet.md, with the core
 (preamp, storage capacitors, latch) extracted from its drawn layout and the sampler and bias as
-schematics; the noise estimate runs on the schematic. Every row is met at every corner it names;
-signoff/pending lists what is not built yet.
+schematics; the noise estimate runs on the schematic. Every row is met at every corner it names, but for one mismatch seed of row transfer_mismatch at ss_cold whose run stopped;
+signoff/pending lists it, and what is not built yet.
 
 | figure | limit | worst corner | tt | bench |
 |---|---|---|---|---|
 | column code error, 450 then 50 mV, from enable | within 1.5 LSB | 0 LSB at every corner | 0, 0 LSB | column |
 | the same with a stale high decision at each cal (R2) | within 1.5 LSB | | 0, 0 LSB | column_stale |
 | transfer error at 50, 250, 450 mV | within 1.5 LSB | 0 LSB at every corner | 0, 0, 0 LSB | transfer |
-| transfer error at 450 mV over 5 mismatch seeds a corner (C1) | within 1.5 LSB | @MW@ | @MT@ | transfer |
+| transfer error at 450 mV over 5 mismatch seeds a corner (C1) | within 1.5 LSB | -1 LSB (tt, ff_hot); seed 5 at ss_cold stopped, listed in pending | -1 to 0 LSB | transfer |
 | one 450 mV line with its whole-length signal ramp (R13) | within 1.5 LSB | -1 LSB (ff_hot only) | | hold |
 | en dropped within a line: that line's valid, the next line's error (R15) | 0; within 1.5 LSB | | 0; 0 LSB | column_enable |
 | preamp gain at both ends of the input range | 8 to 20 | 10.58 (ff_hot) to 14.05 (ss_cold) | 12.14, 12.29 | preamp, core_dc |

@@ -42,7 +42,7 @@ rose, and en high since.
 |---|---|---|---|---|
 | column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
 | transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| transfer error at 450 mV, 5 mismatch seeds (LSB) | within 1.5 | @MT@ | @MS@ | @MF@ |
+| transfer error at 450 mV, 5 mismatch seeds (LSB) | within 1.5 | -1 to 0 | 0 (seeds 1 to 4; seed 5 stopped) | -1 to 0 |
 | whole-length 450 mV line, hold (LSB) | within 1.5 (project) | | | -1 |
 | preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.58 / 10.79 |
 | preamp gain flatness over the range (%) | plan 1 | 1.22 | 0.39 | 2.00 |
@@ -63,7 +63,7 @@ preamp's tail loop at both ends of the input range (bench cmloop). With vdd at 1
 makes no wrong decision there, nor with vdd at 1.08 V and vddd at 1.32 V at ss_cold.
 
 The whole-length line at ff_hot reads -1 LSB (raw code 899). Its bench prints what the held nodes
-did between the two crossings, referred to the pixel: 337 uV on the gate nodes and 148 uV on the
+did between the two crossings, referred to the pixel: 337 uV on the gate nodes and 150 uV on the
 storage nodes. On the same line at tt, where nothing leaks, the gate-node figure is already about
 190 uV (doc/crossings.md), so most of it is a systematic shift with the input common mode, whose
 cause is not traced yet; the storage nodes' figure is their leakage through the latch input pair and
@@ -113,4 +113,9 @@ below, extracted core).
 
 ## Source of the figures
 
-@SOURCE@
+Two clean-clone runs of `.ci/run` on 8 cores gave these figures. The run of commit 061f57b took
+about 50 minutes and ended SIGNOFF ERROR on one item only: seed 5 of row transfer_mismatch at ss_cold
+stopped with "Timestep too small" before its line began, and that item is listed in signoff/pending
+since. Every other figure of that run equals the run before it, of commit edaa405 (2434 s, exit 0,
+SIGNOFF OPEN), in which the mismatch row ran at tt only. The hold, noise and mismatch figures above
+are from 061f57b; the core's figures from `signoff run signoff/core.toml` in the same runs.

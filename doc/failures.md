@@ -311,3 +311,10 @@ Cause: not found. The run stops as the supplies leave 0 V, at a different probe 
 Attempts: the supply ramp delayed by 10 ns (stopped at 10.06 ns, vmb2#branch); 1 kOhm in series with
 the two probe sources (stopped at 3.2 ns, vb2#branch); a 20 ns largest step (stopped at 0.26 ns).
 Fix: none yet; listed in signoff/pending. The locked corners and ff_hot with the supplies apart run.
+
+## One mismatch seed of the transfer row stops at ss_cold
+Seen: in the clean-clone run of commit 061f57b, seed 5 of row transfer_mismatch at ss_cold stopped
+with "Timestep too small" at 1 ns (node vddb#branch, the bias's own supply source), before the line
+began; the other 14 runs of the row were within 1.5 LSB.
+Cause: not traced; the same deck runs at the nominal seed and at seeds 1 to 4 of that corner.
+Fix: none yet; listed in signoff/pending with the figures of the other runs.
