@@ -6,20 +6,26 @@ IVERILOG ?= iverilog -g2012 -Wall
 VVP_RUN ?= vvp -n
 NGSPICE ?= ngspice -b
 COUNTER_RTL := rtl/counter.sv
+# enable guard of the counter built for benches that start the bias from its operating point
+SHORT_GUARD := 16
 
 .PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean plots
 .PHONY: layout layout-png
 
 all: rtl
 
-rtl: build/rtl/counter_cosim.vvp
+rtl: build/rtl/counter_cosim.vvp build/rtl/counter_cosim_short.vvp
 
 build/rtl:
 	mkdir -p $@
 
-# d_cosim loads this; decks under signoff give "$ROOT/build/rtl/counter_cosim.vvp"
+# d_cosim loads these; decks under signoff give "$ROOT/build/rtl/counter_cosim.vvp".
+# The product's 256-clock guard; and the short guard for decks that judge no start-up
 build/rtl/counter_cosim.vvp: $(COUNTER_RTL) rtl/counter_cosim.sv | build/rtl
 	$(IVERILOG) -s counter_cosim -o $@ $^
+
+build/rtl/counter_cosim_short.vvp: $(COUNTER_RTL) rtl/counter_cosim.sv Makefile | build/rtl
+	$(IVERILOG) -s counter_cosim -Pcounter_cosim.GUARD=$(SHORT_GUARD) -o $@ $(COUNTER_RTL) rtl/counter_cosim.sv
 
 build/rtl/counter_tb.vvp: $(COUNTER_RTL) tb/counter_tb.sv | build/rtl
 	$(IVERILOG) -s counter_tb -o $@ $^

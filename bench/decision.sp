@@ -43,7 +43,7 @@ Xbias en vddb 0 vaz vbp vcm vrl vbl bias
 .include circuit/column.spice
 Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
 .include bench/array_load.inc
-Xarr az azo vaz vbp vcm vrl vbl vddb 0 array_load
+Xarr az azo vaz vbp vcm vrl vbl rgen pgen vddb 0 array_load
 Cdec dec 0 10f
 
 .control

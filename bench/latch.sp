@@ -30,8 +30,8 @@ vsn sn 0 pwl(0 {vcs} 250n {vcs} 251n {vcs+a/2} 300n {vcs+a/2} 301n {vcs-a/2} 350
 + 651n {vcs+r/2} 700n {vcs+r/2} 3700n {vcs-r/2} 6700n {vcs+r/2})
 rsp sp op 100k
 rsn sn on 100k
-xcp lp op cap_cmim w=17.3u l=17.3u
-xcn ln on cap_cmim w=17.3u l=17.3u
+xcp lp op cap_cmim w=24.5u l=24.5u
+xcn ln on cap_cmim w=24.5u l=24.5u
 
 * storage reset to vrl, released during the fifth clock-high phase
 vrls vrls 0 {vrl}
@@ -40,7 +40,7 @@ xsp lp az vrls vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=
 xsn ln az vrls vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 .include circuit/latch.spice
-xdut lp ln clk dec vbl vdd vddd 0 latch
+xdut lp ln clk dec vbl vrls vdd vddd 0 latch
 xcl dec 0 cap_cmim w=2.6u l=2.6u
 
 .tran 0.05n 6700n 0 0.05n
@@ -137,6 +137,33 @@ let hysteresis_mv = (vup - vdn)*1e3
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "decision_errors = $&errs"
+
+* stage 2 through reset: clock-high phases in which dec crosses half of vddd (design review R27),
+* from the clock's crossings of half rail; every phase from the one after the first stepped input's
+* decision (the phases before follow decisions of equal inputs). dec_swing_mv is the largest
+* excursion of dec from its level at the rising edge within a clock-high phase.
+let moves = 0
+let swing = 0
+let k = 6
+while k le 133
+  let tst = k*50n - 5n
+  meas tran tr when v(clk)=$&vh rise=1 td=$&tst
+  meas tran tf when v(clk)=$&vh fall=1 td=$&tr
+  meas tran d0 find v(dec) at=$&tr
+  meas tran dhi max v(dec) from=$&tr to=$&tf
+  meas tran dlo min v(dec) from=$&tr to=$&tf
+  if (dhi gt vh) and (dlo lt vh)
+    let moves = moves + 1
+  end
+  let sw = max(dhi - d0, d0 - dlo)
+  if sw gt swing
+    let swing = sw
+  end
+  let k = k + 1
+end
+let dec_swing_mv = swing*1e3
+echo "dec_moves = $&moves"
+echo "dec_swing_mv = $&dec_swing_mv"
 
 * supplies over the ramps: one decision change each way
 meas tran iavg avg i(vdd) from=700n to=6700n

@@ -25,8 +25,14 @@ X1 en1 vb1 0 vaz1 vbp1 vcm1 vrl1 vbl1 bias
 X2 en2 vb2 0 vaz2 vbp2 vcm2 vrl2 vbl2 bias
 
 .include bench/array_load.inc
-Xa1 az1 azo1 vaz1 vbp1 vcm1 vrl1 vbl1 vc1 0 array_load
-Xa2 az2 azo2 vaz2 vbp2 vcm2 vrl2 vbl2 vc2 0 array_load
+* ramp and pixel generators at their rest levels (0.6 and 0.9 V as in the line decks), behind the
+* array's ramp and pixel lines; in case 2 they rise with the supplies
+Vr1 rg1 0 0.6
+Vp1 pg1 0 0.9
+Vr2 rg2 0 pwl(0 0 1u 0.6)
+Vp2 pg2 0 pwl(0 0 1u 0.9)
+Xa1 az1 azo1 vaz1 vbp1 vcm1 vrl1 vbl1 rg1 pg1 vc1 0 array_load
+Xa2 az2 azo2 vaz2 vbp2 vcm2 vrl2 vbl2 rg2 pg2 vc2 0 array_load
 
 * the 640th column's devices as current probes: a load (drain at vcm), a latch tail (drain at 0.3 V)
 Vml1 ml1 vcm1 0

@@ -105,17 +105,22 @@ XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * replica: four pair devices (1 um fingers, as the pair) on two tail units, at the tail's own level at auto-zero
 XMR vdd fb sr vss sg13_lv_nmos w=32u l=0.5u ng=32 as=5.44p ad=6.08p ps=42.72u pd=33.52u
 XKR sr vbr vss vss sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-* first stage, 12 uA tail
-XT tl nb vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+* first stage, 24 uA tail: twice the first cut's gm, for the 3 pF Cs of the array (3.8 nF on the line)
+XT tl nb vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
 XM1 g ref tl vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XM2 d sr tl vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-XMD d d vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XMM g d vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* 104 kOhm shunt keeps the gate pole above unity gain with 1.3 nF on the line; stable with wiring alone too
-XRS g d vss rppd w=0.5u l=200u
-* output: 24 uA at rest; the gate swings low to source the first auto-zero's charge
-XMO out g vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u
-XMK out nb vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
+XMD d d vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMM g d vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+* 312 kOhm shunt: with the 48 uA output, the driver's transconductance holds vaz within 1 mV of
+* its level while the array's ramp line recovers through 2 kOhm (208 kOhm left 1.08 mV at the first
+* az's fall at ss_cold, column deck); the gate pole stays above unity gain with 2.56 nF on the line,
+* and the loop is stable with wiring alone too (cmloop deck, Cs 3 pF: 3.8 nF on the line)
+XRS g d vss rppd w=0.5u l=600u
+* output: 48 uA at rest, twice the first cut's, for the transconductance above; the PMOS doubled
+* with it keeps the gate's rest level, so vaz stays where it was (24 uA in 32u/0.5u had moved it
+* 8.5 mV, startup deck at tt); the gate swings low to source the first auto-zero's charge
+XMO out g vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=21.8p ad=21.8p ps=138.8u pd=138.8u
+XMK out nb vss vss sg13_lv_nmos w=160u l=1u ng=32 as=54.4p ad=54.4p ps=341.8u pd=341.8u
 * Miller, 3.75 pF
 XCC out cz cap_cmim w=50u l=50u
 XRZ cz g vss rppd w=0.5u l=20u
@@ -123,7 +128,7 @@ XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XOO out enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bias_azbuf
 
-* vrl driver: as the vaz driver, unity feedback
+* vrl driver: as the vaz driver, unity feedback, with a sink helper for the storage nodes' charge
 .subckt bias_rlbuf vdd vss nb env enb ref fb out
 XT tl nb vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XM1 g ref tl vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -131,14 +136,31 @@ XM2 d fb tl vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMD d d vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMM g d vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRS g d vss rppd w=0.5u l=200u
-* output, 12 uA at rest
-XMO out g vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=35.36u pd=35.36u
-XMK out nb vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+* output, 24 uA at rest: the class-A sink ends the return of the storage nodes' charge inside the
+* helper's dead zone below (54 mV on 1.15 nF of Cst); the PMOS doubled with it keeps the gate level
+XMO out g vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u
+XMK out nb vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
 * Miller, 2.4 pF
 XCC out cz cap_cmim w=40u l=40u
 XRZ cz g vss rppd w=0.5u l=60u
 XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Sink helper. At enable the preamp outputs follow vcm up by about 1 V under the 575 pF of
+* storage nodes that vrl holds; the class-A sink's 12 uA took 20 us to return vrl (startup deck,
+* tt, array as built). A pair on one core unit (3 uA) compares fb with ref; its fb side, mirrored,
+* meets a sink of 0.8 unit, so only beyond about 50 mV above ref (weak inversion, I1 = 0.8 of the
+* tail: n Ut ln 4; at 0.6 unit the mirror's rest level left XHK sinking about 1 uA) does the excess reach the diode XHD, which XHK mirrors 200 times into out (up
+* to 240 uA). Inside that dead zone the helper is off, and the loop is the class-A driver's alone.
+XHT ht nb vss vss sg13_lv_nmos w=10u l=1u ng=5 as=3.4p ad=3.4p ps=20.8u pd=20.8u
+XH1 hp fb ht vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XH2 vdd ref ht vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XHP1 hp hp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XHP2 hn hp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* threshold: 4 of the tail's 5 fingers
+XHS hn nb vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.64u pd=16.64u
+* short for a fast mirror: its gate pole stays above the helper's loop gain crossing on 180 pF
+XHD hn hn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHK out hn vss vss sg13_lv_nmos w=200u l=0.5u ng=20 as=34p ad=34p ps=220u pd=220u
 .ends bias_rlbuf
 
 * The bias: one for 640 columns

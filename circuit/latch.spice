@@ -1,5 +1,5 @@
 * Groundquiet two-stage constant-current latch; dec = 1 when lp > ln
-.subckt latch lp ln clk dec vbl vdd vddd vss
+.subckt latch lp ln clk dec vbl vrl vdd vddd vss
 
 * clock buffers; the last one, on vdd, drives the reset gate (rstb low while clk is high)
 XB1N ck1 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -22,6 +22,16 @@ XMT tail vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd
 XM1 xn lp tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2 xp ln tail vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* tail catch, gate at vrl, the inputs' reset level; a quarter of a pair device, so it takes about a
+* ninth of the tail current at balance. Once stage 1 has decided, the input device on the higher
+* storage node has no drain current; without the catch the tail falls until the device on the lower
+* node carries the 3 uA, and the higher one, its channel inverted at Vgs near 0.65 V, tunnels out of
+* its storage node: -41 pA at ff_hot with the storage nodes 0.37 V apart, against -1.9 pA in reset
+* (DC operating points of the schematic latch at the hold nodes' levels of a whole-length line).
+* With the catch the tail stays near vrl - Vgs. Hold line at ff_hot, schematic: storage-node shift
+* 192 to 125 uV referred to the pixel.
+XMC vdd vrl tail vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * cross-coupled loads, 1 um2 each
 XM6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 xp xn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -34,11 +44,26 @@ XCXP xp vss cap_cmim w=3.7u l=3.7u
 * 2 um wide: at ss, -20 C they rest near 0.6 V, where a 0.5 um device left the last decision standing
 XM5 xn rstb xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* stage 2 set devices
-* In reset they mirror the loads at 1/16 of the load W/L (about 0.2 uA into the low latch node);
-* a falling stage-1 node turns one on hard enough to beat its foot.
-XM8 q xn vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM9 qb xp vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* stage 2 set devices, each above a clocked PMOS into its latch node
+* A falling stage-1 node turns one on hard enough to beat its foot. In reset stage 1 rests one
+* |Vgs| below vdd, so with vddd 0.24 V above vdd the set devices saw |Vgs| near 0.75 V there and
+* overpowered both feet: dec flipped in every clock-high phase (design review R27). XM12 and XM13,
+* on ck2, which is high while clk is high, cut both set branches for the whole reset; ck2 rises
+* before rstb falls and falls before rstb rises, so the cut spans stage 1's reset. The clocked
+* device sits at the latch node, so that the stage-1 node's step at reset couples into sq only.
+XM8 sq xn vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM9 sqb xp vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM12 q ck2 sq vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM13 qb ck2 sqb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* stage 2 keepers, on only in reset (ck1 low while clk is high)
+* With the set branches cut, nothing else holds the high node up in reset: a decision still
+* flipping stage 2 at the rising edge was left with q near 0.5 V and dec moved (vdd 1.32 V,
+* vddd 1.08 V, ff_hot, latch bench). In reset stage 2 is thus a whole latch and regenerates; off
+* while clk is low, the keepers do not fight a set device against its foot.
+XMKC kp ck1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKQ q qb kp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKQB qb q kp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage 2 hold pair
 XM10 q qb footq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -55,12 +55,12 @@ set P_CV_L     14.0
 set A_DRVP_W   0.5
 set A_DRVN_W   0.3
 set A_DRV_L    0.13
-set A_CST_W    17.3
-set A_CST_L    17.3
+set A_CST_W    24.5
+set A_CST_L    24.5
 set A_SW_W     0.3
 set A_SW_L     0.13
-# latch: clock buffers, tail (in two halves), pair (w=2u in two halves), loads, reset, stage 2,
-# feet, output buffer
+# latch: clock buffers, tail (in two halves), pair (w=2u in two halves), loads, reset, stage 2
+# (set devices, their clocked cuts, the keepers and their clock device), feet, output buffer
 set L_BUF_L    0.13
 set L_BUFN_W   0.15
 set L_BUFP_W   0.3
@@ -68,12 +68,18 @@ set L_TAIL_W   12.0
 set L_TAIL_L   6.0
 set L_PAIR_W   1.0
 set L_PAIR_L   0.3
+set L_CATCH_W  0.5
+set L_CATCH_L  0.3
 set L_LOAD_W   2.0
 set L_LOAD_L   0.5
 set L_RST_W    2.0
 set L_RST_L    0.13
 set L_SET_W    0.3
 set L_SET_L    0.6
+set L_CUT_W    0.3
+set L_CUT_L    0.13
+set L_KEEP_W   0.3
+set L_KEEP_L   0.13
 set L_HOLD_W   0.3
 set L_HOLD_L   0.13
 set L_FOOT_W   3.0
@@ -121,7 +127,7 @@ dev MTa   n $P_TAIL_WF $P_TAIL_L $P_TAIL_NF vss p.tail p.vt
 dev MTb   n $P_TAIL_WF $P_TAIL_L $P_TAIL_NF vss p.tail p.vt
 dev MR    n $P_TAIL_WF $P_TAIL_L 1 p.rt vss p.vt
 dev RA    n $P_REP_W $P_REP_L 1 p.rd p.rt inp
-dev RB    n $P_REP_W $P_REP_L 1 p.rd p.rt inn
+dev RB    n $P_REP_W $P_REP_L 1 p.rt p.rd inn
 dev RC    n $P_RC_WF $P_RC_L $P_RC_NF p.rd p.d p.cg
 dev MQD   n $P_MQ_W $P_MQ_L 1 p.q vss p.q
 dev MQ    n $P_MQ_W $P_MQ_L 1 p.vt vss p.q
@@ -159,13 +165,19 @@ dev L1a   n $L_PAIR_W $L_PAIR_L 1 l.tail l.xn lp
 dev L1b   n $L_PAIR_W $L_PAIR_L 1 l.xn l.tail lp
 dev L2a   n $L_PAIR_W $L_PAIR_L 1 l.xp l.tail ln
 dev L2b   n $L_PAIR_W $L_PAIR_L 1 l.tail l.xp ln
+dev LMC   n $L_CATCH_W $L_CATCH_L 1 vdd l.tail vrl
 dev LDL   n $L_PAIR_W $L_PAIR_L 1 vss vss vss
 dev LDR   n $L_PAIR_W $L_PAIR_L 1 vss vss vss
 dev L6    p $L_LOAD_W $L_LOAD_L 1 l.xn vdd l.xp vdd
 dev L7    p $L_LOAD_W $L_LOAD_L 1 vdd l.xp l.xn vdd
 dev L5    p $L_RST_W $L_RST_L 1 l.xp l.xn l.rstb vdd
-dev L8    p $L_SET_W $L_SET_L 1 vddd l.q l.xn vddd
-dev L9    p $L_SET_W $L_SET_L 1 l.qb vddd l.xp vddd
+dev L8    p $L_SET_W $L_SET_L 1 vddd l.sq l.xn vddd
+dev L9    p $L_SET_W $L_SET_L 1 l.sqb vddd l.xp vddd
+dev L12   p $L_CUT_W $L_CUT_L 1 l.sq l.q l.ck2 vddd
+dev L13   p $L_CUT_W $L_CUT_L 1 l.qb l.sqb l.ck2 vddd
+dev LKC   p $L_KEEP_W $L_KEEP_L 1 l.kp vddd l.ck1 vddd
+dev LKQ   p $L_KEEP_W $L_KEEP_L 1 l.kp l.q l.qb vddd
+dev LKQB  p $L_KEEP_W $L_KEEP_L 1 l.qb l.kp l.q vddd
 dev L10   n $L_HOLD_W $L_HOLD_L 1 l.q l.footq l.qb
 dev L11   n $L_HOLD_W $L_HOLD_L 1 l.footqb l.qb l.q
 dev LFQ   n $L_FOOT_W $L_FOOT_L 1 l.footq vss vbl
@@ -197,7 +209,7 @@ if {$P_COUT_W > 0} {
 # buffers have rows of their own below it. Its input pair is mirrored, not interleaved: ABBA would
 # cross xn and xp, and the counter's offset measurement removes a gradient's few tens of uV.
 set rows [list \
-    [list n {tap:vss MTa tap:vss MTb tap:vss MR MQD MQ RA RB RC tap:vss}] \
+    [list n {tap:vss MTa tap:vss MR MQD RA ^tap:vss RB MQ RC tap:vss MTb tap:vss}] \
     [list n {tap:vss M1C tap:vss PDL M1a M2a ^tap:vss M2b M1b PDR tap:vss M2C tap:vss}] \
     [list p {tap:vdd M4a tap:vdd M3a ^tap:vdd M3b tap:vdd M4b tap:vdd}] \
     [list p {tap:vdd MK1 M6 ^tap:vdd M5 MK2 tap:vdd}] \
@@ -205,12 +217,13 @@ set rows [list \
     [list n {tap:vss B1N B2N B3N DRN O2N tap:vss}] \
     [list p {tap:vdd B3P DRP tap:vdd gap tap:vddd B1P B2P O2P tap:vddd}] \
     [list n {tap:vss LFQB L11 ^tap:vss L10 LFQ O1N tap:vss}] \
-    [list p {tap:vddd L9 ^tap:vddd L8 tap:vddd O1P tap:vddd}] \
+    [list p {tap:vddd LKQB L13 L9 ^LKC L8 L12 LKQ tap:vddd O1P tap:vddd}] \
     [list p {tap:vdd SN L7 ^L5 L6 SP tap:vdd}] \
-    [list n {LTa tap:vss LDL L2a L2b ^tap:vss L1b L1a LDR tap:vss LTb}] \
+    [list n {LTa tap:vss LDL L2a L2b tap:vss ^LMC tap:vss L1b L1a LDR tap:vss LTb}] \
 ]
-# the loop capacitor beyond the mirrored ones
-set caps [concat $capsL $capsR CV]
+# the loop capacitor on the axis, between the storage pair: beyond COP, its plate 4.6 um from
+# COP's gave outp 0.3 fF more than outn to p.vt (signoff extract)
+set caps [concat $capsL CV $capsR]
 # every device placed once
 set placed_all $caps
 foreach row $rows { foreach it [lindex $row 1] { set it [string trimleft $it ^]; if {[dict exists $devs $it]} { lappend placed_all $it } } }
@@ -219,9 +232,11 @@ foreach name [dict keys $devs] {
 }
 
 # mirror pairs, left net first: the left one's trunk left of the axis, the right one's mirrored
-set mirrors {{outn outp} {inp inn} {p.x1 p.x2} {ln lp} {l.footqb l.footq} {l.qb l.q} {l.xp l.xn}}
+set mirrors {{outn outp} {inp inn} {p.x1 p.x2} {ln lp} {l.footqb l.footq} {l.qb l.q} {l.sqb l.sq} {l.xp l.xn}}
 set partner {}
 foreach pr $mirrors { lassign $pr a b; dict set partner $a $b; dict set partner $b $a }
+set signal {l.xp l.xn ln lp outn outp inp inn p.x1 p.x2}
+set blocked {}    ;# devices no other net's trunk passes over: x1 x2 y1 y2
 
 # ---- helpers
 proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -438,6 +453,28 @@ foreach row $rows {
         via via1 $px [expr {$rt + 0.35}]
         lappend gp [list $net $px [expr {$rt + 0.35}] g]
     }
+    # a row with a signal net on both sides of the axis (ABBA): no other net's trunk passes over
+    # its devices, since the mirrored trunk then passes over the same net's other half (p.tail
+    # and p.vt over the outer loads gave outn 0.04 fF more each than outp, signoff extract)
+    set sides {}
+    foreach p $placed {
+        lassign $p what it x
+        if {$what ne "dev"} continue
+        set d [dict get $devs $it]
+        foreach n [list [dict get $d even] [dict get $d odd] [dict get $d gate]] {
+            if {$n in $signal} { dict set sides $n [expr {$x < 0 ? "l" : "r"}] 1 }
+        }
+    }
+    set abba 0
+    foreach n [dict keys $sides] { if {[dict size [dict get $sides $n]] == 2} { set abba 1 } }
+    if {$abba} {
+        foreach p $placed {
+            lassign $p what it x
+            if {$what ne "dev"} continue
+            lassign [dict get $devs $it bb] bx1 by1 bx2 by2
+            lappend blocked [list $x [expr {$x + $bx2 - $bx1}] $rb $rt]
+        }
+    }
     lappend chans [list $rb -1 $sdp]
     set hg [chan_height $gp]
     lappend chans [list $rt 1 $gp]
@@ -446,9 +483,9 @@ foreach row $rows {
 
 
 # ---- capacitor row: bottom plate tapped on its ring, top plate led down on TopMetal1
-# centre the mirrored capacitors on the axis
+# centre the row on the axis
 set cwsym 0.0
-foreach c [concat $capsL $capsR] {
+foreach c $caps {
     lassign [dict get $devs $c bb] x1 y1 x2 y2
     set cwsym [expr {$cwsym + $x2 - $x1 + $CGAP}]
 }
@@ -507,16 +544,32 @@ foreach wl $merged {
 
 # ---- trunks: Metal4, for each net in more than one channel; a mirror pair takes two mirrored
 # slots, any other net a slot on each side of the axis, so that its tracks span the axis evenly
-set signal {l.xp l.xn ln lp outn outp inp inn p.x1 p.x2}
+# a channel is even when it or the channel that adjoins it across a row gap (a row's gate channel
+# and the next row's source/drain channel) holds a signal pair: a track spanning one side only
+# there ran 1.2 um beside outp and not beside outn
+set has {}
+foreach ch $chans {
+    set e 0
+    foreach p [lindex $ch 2] { if {[lindex $p 0] in $signal} { set e 1 } }
+    lappend has $e
+}
+set chev {}
+for {set ci 0} {$ci < [llength $chans]} {incr ci} {
+    set e [lindex $has $ci]
+    if {$ci % 2 && $ci + 1 < [llength $chans]} { set e [expr {$e || [lindex $has [expr {$ci + 1}]]}] }
+    if {$ci % 2 == 0 && $ci > 0} { set e [expr {$e || [lindex $has [expr {$ci - 1}]]}] }
+    lappend chev $e
+}
 set present {}
 set allx {}
 set lonex {}      ;# pins of a pair net in channels without its partner
 set evennets {}   ;# nets in a channel with a signal pair
 set chy {}        ;# net -> the channels it is in, by their base
+set ci 0
 foreach ch $chans {
     set seen {}
-    set even 0
-    foreach p [lindex $ch 2] { if {[lindex $p 0] in $signal} { set even 1 } }
+    set even [lindex $chev $ci]
+    incr ci
     if {$even} { foreach p [lindex $ch 2] { dict set evennets [lindex $p 0] 1 } }
     foreach p [lindex $ch 2] {
         lassign $p net px
@@ -529,21 +582,36 @@ foreach ch $chans {
     }
     foreach net $seen { dict lappend chy $net [lindex $ch 0] }
 }
-proc slot_free {k} {
+# a slot over a blocked device, within the net's channels (none for a signal net)
+proc over_blocked {s net} {
+    global blocked KPITCH chy signal
+    if {$net eq "" || $net in $signal} { return 0 }
+    set ys [dict get $chy $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 3.0}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 3.0}]
+    set x [expr {$s * $KPITCH}]
+    foreach b $blocked {
+        lassign $b bx1 bx2 by1 by2
+        if {$x > $bx1 - 0.5 && $x < $bx2 + 0.5 && $by2 > $y1 && $by1 < $y2} { return 1 }
+    }
+    return 0
+}
+proc slot_free {k {net ""}} {
     global used reserved KPITCH
     foreach s [list $k [expr {-$k}]] {
         if {[dict exists $used $s]} { return 0 }
         foreach r $reserved { if {abs($s * $KPITCH - $r) < 0.6} { return 0 } }
+        if {[over_blocked $s $net]} { return 0 }
     }
     return 1
 }
 # pad: slots kept empty on either side
-proc slot {x {pad 0}} {
+proc slot {x {pad 0} {net ""}} {
     global KPITCH used
     set k [expr {max(1 + $pad, int(round(abs($x) / $KPITCH)))}]
     while {1} {
         set ok 1
-        for {set j -$pad} {$j <= $pad} {incr j} { if {![slot_free [expr {$k + $j}]]} { set ok 0 } }
+        for {set j -$pad} {$j <= $pad} {incr j} { if {![slot_free [expr {$k + $j}] $net]} { set ok 0 } }
         if {$ok} break
         incr k
     }
@@ -585,7 +653,7 @@ foreach pair [lreverse $mirrors] {
 foreach net [lsort [dict keys $present]] {
     if {[dict exists $trunk $net] || [dict get $present $net] < 2} continue
     if {[dict exists $evennets $net]} {
-        set s [slot [centre $net]]
+        set s [slot [centre $net] 0 $net]
         dict set trunk $net [list [expr {-$s}] $s]
         continue
     }
@@ -595,12 +663,14 @@ foreach net [lsort [dict keys $present]] {
         if {$k != 0 && ![dict exists $used $k]} {
             set ok 1
             foreach r $reserved { if {abs($k * $KPITCH - $r) < 0.6} { set ok 0 } }
+            if {[over_blocked $k $net]} { set ok 0 }
             if {$ok} break
         }
         set k [expr {$k0 - $j}]
         if {$k != 0 && ![dict exists $used $k]} {
             set ok 1
             foreach r $reserved { if {abs($k * $KPITCH - $r) < 0.6} { set ok 0 } }
+            if {[over_blocked $k $net]} { set ok 0 }
             if {$ok} break
         }
     }
@@ -610,16 +680,24 @@ foreach net [lsort [dict keys $present]] {
 
 # ---- channels: Metal3 tracks on the levels, Metal2 (Metal4 for capacitors) stubs with vias
 # a mirror pair's tracks are each other's mirror image; in a channel with a signal pair any other
-# net's track spans -X to X
+# net's track spans -X to X. A pair on two levels cannot be mirrored, so both its nets get the
+# same: tracks from -X to X (single trunks in reach cross both), and every stub of either net
+# runs to the farther of its two levels, so that each crosses the same shields and tracks.
 set tracks {}     ;# net -> list of {y x1 x2}
+set ci 0
 foreach ch $chans {
     lassign $ch yb0 dir pins
-    set ext {}
-    set even 0
-    foreach p $pins {
-        dict lappend ext [lindex $p 0] [lindex $p 1]
-        if {[lindex $p 0] in $signal} { set even 1 }
+    set even [lindex $chev $ci]
+    incr ci
+    set lvs [levels $pins 1]
+    set lidx {}
+    set i 0
+    foreach lv $lvs {
+        foreach net $lv { if {[lindex $net 0] ne "shield"} { dict set lidx $net $i } }
+        incr i
     }
+    set ext {}
+    foreach p $pins { dict lappend ext [lindex $p 0] [lindex $p 1] }
     foreach net [dict keys $ext] {
         if {[dict exists $trunk $net]} { dict lappend ext $net {*}[dict get $trunk $net] }
     }
@@ -627,8 +705,15 @@ foreach ch $chans {
     foreach net [dict keys $ext] {
         set xs [dict get $ext $net]
         if {[dict exists $partner $net] && [dict exists $ext [dict get $partner $net]]} {
-            foreach x [dict get $ext [dict get $partner $net]] { lappend xs [expr {-$x}] }
-            dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            set pn [dict get $partner $net]
+            foreach x [dict get $ext $pn] { lappend xs [expr {-$x}] }
+            if {[dict get $lidx $net] != [dict get $lidx $pn]} {
+                set X 0.0
+                foreach x $xs { set X [expr {max($X, abs($x))}] }
+                dict set span $net [list [expr {-$X}] $X]
+            } else {
+                dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
         } elseif {[dict exists $partner $net] || !$even} {
             set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
             # reaching a signal trunk that passes here, it reaches its mirror image too
@@ -647,7 +732,7 @@ foreach ch $chans {
         }
     }
     set i 0
-    foreach lv [levels $pins 1] {
+    foreach lv $lvs {
         set ty [expr {$yb0 + $dir * (0.9 + $i * $PITCH)}]
         foreach net $lv {
             # a shield: vss over the pair's extent, to the nearest vss trunk
@@ -659,17 +744,23 @@ foreach ch $chans {
                 dict lappend tracks vss [list $ty [expr {min($x1, -$vx)}] [expr {max($x2, $vx)}]]
                 continue
             }
+            # the stub's end: its own level, or the farther one of a pair on two levels
+            set te $ty
+            if {[dict exists $partner $net] && [dict exists $lidx [dict get $partner $net]]} {
+                set j [expr {max($i, [dict get $lidx [dict get $partner $net]])}]
+                set te [expr {$yb0 + $dir * (0.9 + $j * $PITCH)}]
+            }
             foreach p $pins {
                 lassign $p pn px py side
                 if {$pn ne $net} continue
                 if {$side eq "c"} {
-                    rect metal4 [expr {$px - 0.15}] [expr {$ty - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+                    rect metal4 [expr {$px - 0.15}] [expr {$te - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
                     via via3 $px $ty
                 } elseif {$dir < 0} {
-                    rect metal2 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
+                    rect metal2 [expr {$px - 0.1}] [expr {$te - 0.15}] [expr {$px + 0.1}] [expr {$py + 0.15}]
                     via via2 $px $ty
                 } else {
-                    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+                    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$te + 0.15}]
                     via via2 $px $ty
                 }
             }

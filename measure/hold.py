@@ -1,19 +1,27 @@
-"""Drift of the held nodes over a whole line, from the hold deck's waveforms.
+"""Shift of the crossing between the reference and the signal conversion, and the drift of the
+held nodes over the line, from a line deck's waveforms (hold and transfer decks).
 
-Between the reference crossing and the signal crossing the gate nodes (inp, inn) and the storage
-nodes (lp, ln) hold their charge while the inputs sit far from balance. Whatever leaks moves the
-difference of a pair away from what coupling alone gives:
+The crossing itself: at each clock the latch decides on z = lp - ln, sampled just before clk falls,
+while the ramp stands at that clock's step. Interpolating z against the settled ramp between the
+two clocks around each dec_q rise gives the ramp level r at which z passes zero, in the reference
+and in the signal conversion. With the pixel moved by dpix between the two,
+
+    shift = dpix - (r_ref - r_sig)
+
+referred to the pixel: everything that moves the crossing between the conversions (the gate nodes'
+couplings, leakage on the held nodes, the preamp's offset, gain and delay at the lower input level)
+and not the quantization. A positive shift makes the signal crossing early and the code low.
+
+Two parts of it are printed apart, from the held nodes. Whatever leaks moves a pair's difference
+away from what coupling alone gives:
 
     gate drift    = change of (inp - inn) - a * (pix - ramp)
     storage drift = change of (lp - ln) - d * (outp - outn)
 
-from the reference crossing to the signal crossing. At the two crossings the nodes sit at nearly
-the same levels, so the small-signal coupling a and storage divider d apply; both, and the preamp
-gain, are fitted while the ramp falls just before the signal crossing.
-Both are referred to the pixel, in uV and in LSB; a positive shift makes the crossing early and the
-code low. The gate-node figure also holds any difference between the two sides' coupling, since the
-pixel and the ramp each move 0.45 V between the crossings: at tt, where nothing leaks, it read 194 uV
-on the extracted core (make crossings), a cause not traced yet.
+from the reference crossing to the signal crossing. a and d, and the preamp gain, are fitted while
+the ramp falls just before the signal crossing, where the pixel stands still, so a is the ramp
+side's coupling and the gate term also holds the difference between the two sides' couplings times
+the pixel's move. other_shift_uv is what the crossing shows beyond the two.
 """
 import os
 
@@ -60,14 +68,42 @@ def fitted_slope(waves, numerator, denominator, start, stop):
     return float(np.polyfit(across, along, 1)[0])
 
 
-def drifts(waves, read, period, threshold, lsb):
+def crossings(waves, read, threshold):
+    """The last dec_q rise before the pixel transfer and the last before the read."""
     transfer = transfer_time(waves["time"], waves["pix"])
     edges = rising_times(waves["time"], waves["dec_q"], threshold)
     before = edges[edges < transfer]
     after = edges[(edges > transfer) & (edges < read)]
     if len(before) == 0 or len(after) == 0:
         raise MeasureError("no reference or no signal crossing in dec_q")
-    reference, signal = before[-1], after[-1]
+    return before[-1], after[-1]
+
+
+def crossing_level(waves, edge, period):
+    """Ramp level at which lp - ln passes zero, from the clocks before the dec_q rise at edge.
+
+    The counter samples dec at the rising clock edges, so the decision that dec_q shows at edge
+    was taken at the falling clock edge half a period before, on the step that the ramp took at
+    the rising edge before that. z is read 1 ns before each falling edge and the ramp 1 ns before
+    the next step; the crossing is the last zero of z from 8 clocks before that decision to 2 after."""
+    first = round(edge / period) - 1
+    clocks = np.arange(first - 8, first + 3)
+    z = np.array([difference(waves, "lp", "ln", (k + 0.5) * period - 1e-9) for k in clocks])
+    ramp = np.array([value_at(waves, "ramp", (k + 1) * period - 1e-9) for k in clocks])
+    rising = np.nonzero((z[:-1] <= 0) & (z[1:] > 0))[0]
+    if len(rising) == 0:
+        raise MeasureError(f"lp - ln does not pass zero in the clocks before {edge:g} s")
+    j = rising[-1]
+    level = ramp[j] + (ramp[j + 1] - ramp[j]) * (-z[j]) / (z[j + 1] - z[j])
+    return float(level), float((clocks[j] + 0.5) * period)
+
+
+def drifts(waves, read, period, threshold, lsb):
+    reference, signal = crossings(waves, read, threshold)
+    ramp_ref, when_ref = crossing_level(waves, reference, period)
+    ramp_sig, when_sig = crossing_level(waves, signal, period)
+    pixel_move = value_at(waves, "pix", when_ref) - value_at(waves, "pix", when_sig)
+    shift = pixel_move - (ramp_ref - ramp_sig)
 
     start, stop = signal - 24 * period, signal - 4 * period
     a = fitted_slope(waves, ("inp", "inn"), ("pix", "ramp"), start, stop)
@@ -87,9 +123,12 @@ def drifts(waves, read, period, threshold, lsb):
         "divider": d,
         "gain": gain,
         "held_us": 1e6 * (signal - reference),
+        "pixel_move_mv": 1e3 * pixel_move,
         "gate_shift_uv": 1e6 * gate_shift,
         "storage_shift_uv": 1e6 * storage_shift,
-        "shift_lsb": (gate_shift + storage_shift) / lsb,
+        "other_shift_uv": 1e6 * (shift - gate_shift - storage_shift),
+        "shift_uv": 1e6 * shift,
+        "shift_lsb": shift / lsb,
     }
 
 

@@ -101,8 +101,8 @@ LIMITS = {
     "startup": [Limit("settle_us", max=10, unit="us")],
     "cmloop": [Limit("phase_margin_deg", min=45, unit="deg")],
     "decision": [Limit("delay_ns", max=500, unit="ns"), Limit("ramp_kick_uv", max=100, unit="uV")],
-    "hold": [Limit("code_error_lsb", -1.5, 1.5, "LSB")],
-    "transfer": [Limit("code_error_lsb", -1.5, 1.5, "LSB")],
+    "hold": [Limit("code_error_lsb", -1.5, 1.5, "LSB"), Limit("shift_lsb", -0.5, 0.5, "LSB")],
+    "transfer": [Limit("code_error_lsb", -1.5, 1.5, "LSB"), Limit("shift_lsb", -0.5, 0.5, "LSB")],
 }
 # printed beside the judged figures
 REPORTED = {
@@ -111,8 +111,9 @@ REPORTED = {
     "startup": [],
     "cmloop": [],
     "decision": ["delay_mean_ns", "column_uw", "avdd_variation_pct"],
-    "hold": ["raw_code", "valid", "range_err", "held_us", "gate_drift_uv", "storage_drift_uv", "drift_lsb"],
-    "transfer": ["raw_code", "valid", "range_err"],
+    "hold": ["raw_code", "valid", "range_err", "held_us", "gate_shift_uv", "storage_shift_uv",
+             "other_shift_uv"],
+    "transfer": ["raw_code", "valid", "range_err", "gate_shift_uv", "storage_shift_uv", "other_shift_uv"],
 }
 POSTS = {"decision", "hold", "transfer"}
 

@@ -1,11 +1,18 @@
 // Column counter: counts the clocks of a reference conversion (cal, down from 0) and of a signal
 // conversion (conv, up from the held -k_ref), each until the latch decision trips, so that the
 // code is k_sig - k_ref, with valid and range_err flags; it also delays az by 8 clocks into azo.
-// A code is valid only if its az fell at least 256 clocks after en rose (or after reset was
+// A code is valid only if its az fell at least GUARD clocks after en rose (or after reset was
 // released with en high) and en stayed high until its conversion ended.
 `timescale 1ns / 1ps
 
-module counter (
+// GUARD: 768 in the product (38.4 us). It must outlast the bias's 10 us start-up and the array's
+// ramp line, which vaz kicks through the sampling capacitors at enable: with az closed that line
+// carries the other columns' ramp-side Cs, 1.92 nF on 2 kOhm, 3.8 us; 264 clocks left it 43 mV
+// off, which every column would store (column deck at tt). Benches that start the bias from its
+// operating point build it with a short guard (Makefile, make rtl).
+module counter #(
+    parameter int GUARD = 768
+) (
     input  logic       clk,
     input  logic       rst_n,      // async, active low
     input  logic       en,         // bias enable, async to clk
@@ -44,14 +51,15 @@ module counter (
         else           en_sync <= {en_sync[0], 1'b1};
     assign en_s = en_sync[1];
 
-    // enable guard: clocks since en_s rose, saturating; the synchroniser's 2 clocks make up 256
-    localparam int GUARD = 256;
-    logic [7:0] guard;
-    logic       guard_done;
-    assign guard_done = guard == 8'(GUARD - 2);
+    // enable guard: clocks since en_s rose, saturating; the synchroniser's 2 clocks make up GUARD
+    // (at least 3). GW bits hold GUARD - 2: 10 for 768, 4 for 16.
+    localparam int GW = $clog2(GUARD);
+    logic [GW-1:0] guard;
+    logic          guard_done;
+    assign guard_done = guard == GW'(GUARD - 2);
     always_ff @(posedge clk or negedge en_s)
         if (!en_s)            guard <= '0;
-        else if (!guard_done) guard <= guard + 8'd1;
+        else if (!guard_done) guard <= guard + 1'b1;
 
     // settled: the line's az fell after the guard, and en has stayed high since
     logic az_fall, settled;

@@ -4,12 +4,15 @@
 // d_cosim lists a vector's nodes from the most significant bit down:
 //   inputs  [clk rst_n en az cal conv dec]
 //   outputs [azo dec_q code9 .. code0 valid range_err]
-module counter_cosim (
+// GUARD is the counter's enable guard in clocks (256 in the product)
+module counter_cosim #(
+    parameter int GUARD = 256
+) (
     input  wire [6:0]  in,
     output wire [13:0] out
 );
 
-    counter u_counter (
+    counter #(.GUARD(GUARD)) u_counter (
         .clk       (in[6]),
         .rst_n     (in[5]),
         .en        (in[4]),

@@ -7,7 +7,7 @@ module counter_tb;
     localparam real TCLK = 50.0;
     localparam int  NCAL = 64;
     localparam int  NCONV = 1088;
-    localparam int  GUARD = 256;    // clocks from en rising to az falling
+    localparam int  GUARD = 768;    // clocks from en rising to az falling
 
     logic       clk = 1'b0, rst_n = 1'b1, en = 1'b1;
     logic       az = 1'b1, cal = 1'b0, conv = 1'b0, dec = 1'b0;
@@ -318,6 +318,7 @@ module counter_tb;
             en_drop(500, 20);
         join
         expect_result("en low in conv", 0, 0, 0);
+        clocks(GUARD);  // the guard runs again from en
         line(37, 937);
         expect_result("after en low in conv", 900, 1, 0);
         // en low for 10 ns between two edges, in conv: the synchroniser clears at once
@@ -330,6 +331,7 @@ module counter_tb;
             end
         join
         expect_result("en glitch in conv", 0, 0, 0);
+        clocks(GUARD);  // the guard runs again from en
         line(37, 937);
         expect_result("after en glitch", 900, 1, 0);
         // en low in the last clock of conv
@@ -351,11 +353,11 @@ module counter_tb;
         line(37, 937);
         expect_result("line right after en", 900, 0, 0);
 
-        // az falling 255 and 256 clocks after en rises
+        // az falling GUARD - 1 and GUARD clocks after en rises
         line_after_en(GUARD - 1);
-        expect_result("az 255 clocks after en", 900, 0, 0);
+        expect_result("az one clock inside the guard after en", 900, 0, 0);
         line_after_en(GUARD);
-        expect_result("az 256 clocks after en", 900, 1, 0);
+        expect_result("az at the guard after en", 900, 1, 0);
         line(37, 937);
         expect_result("next line after the guard", 900, 1, 0);
 
@@ -367,19 +369,19 @@ module counter_tb;
         rst_n = 1'b1;
         clocks(GUARD - 21 - 1);
         line(37, 937);
-        expect_result("en high before reset release, az 255 clocks after", 900, 0, 0);
+        expect_result("en high before reset release, az one clock inside the guard", 900, 0, 0);
         @(negedge clk) {az, rst_n} = 2'b10;
         clocks(4);
         rst_n = 1'b1;
         clocks(GUARD - 21);
         line(37, 937);
-        expect_result("en high before reset release, az 256 clocks after", 900, 1, 0);
+        expect_result("en high before reset release, az at the guard", 900, 1, 0);
 
         // a reset pulse with en steady high
         line_after_reset(GUARD - 1);
-        expect_result("az 255 clocks after reset pulse", 900, 0, 0);
+        expect_result("az one clock inside the guard after a reset pulse", 900, 0, 0);
         line_after_reset(GUARD);
-        expect_result("az 256 clocks after reset pulse", 900, 1, 0);
+        expect_result("az at the guard after a reset pulse", 900, 1, 0);
 
         // long conv: the count holds at 1024 instead of wrapping
         line(3, -1, 0, 0, 1'b0, 1'b0, 2500);

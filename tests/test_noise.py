@@ -76,4 +76,5 @@ def test_missing_term_fails():
 def test_storage_cap_read_from_the_schematic():
     with open("circuit/azstore.spice") as handle:
         farads = noise.cmim_farads(handle.read(), "azstore", "XCP")
-    assert 20e-15 < farads < 500e-15
+    # 24.5u x 24.5u at the kit's 1.5 fF/um2: about 900 fF
+    assert 850e-15 < farads < 950e-15

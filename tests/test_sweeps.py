@@ -90,7 +90,7 @@ def test_seed_record_counts_misses_and_absent_seeds(tmp_path):
         if error is not None:
             folder.mkdir()
             (folder / "run.log").write_text("line vin=0.45\n")
-            (folder / "post.log").write_text(f"vin_mv = 450\nraw_code = {16 + int(error)}\nvalid = 1\nrange_err = 0\ncode_error_lsb = {error:g}\n")
+            (folder / "post.log").write_text(f"vin_mv = 450\nraw_code = {16 + int(error)}\nvalid = 1\nrange_err = 0\ncode_error_lsb = {error:g}\nshift_lsb = 0.2\n")
         runs.append(sweeps.read_run("transfer", point, str(folder)))
     meta = {"command": "signoff sim", "commit": "abc1234", "changed": [], "seconds": 60, "netlists": "extracted core",
             "started": "now"}
@@ -139,7 +139,7 @@ def test_stopped_sweep_names_unfinished_and_unstarted_seeds(tmp_path, monkeypatc
     for folder in (done, cut):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("line vin=0.45\n")
-    (done / "post.log").write_text("raw_code = 16\nvalid = 1\nrange_err = 0\ncode_error_lsb = 0\n")
+    (done / "post.log").write_text("raw_code = 16\nvalid = 1\nrange_err = 0\ncode_error_lsb = 0\nshift_lsb = 0.2\n")
     (part / "sweep.json").write_text('{"returncode": 143, "stopped": true}')
     (part / "signoff.out").write_text("")
     points = [f"tt vin=0.45 sample {seed}" for seed in (1, 2, 3)]

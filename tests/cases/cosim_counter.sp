@@ -7,15 +7,15 @@ Counter in d_cosim (Icarus): one line, reference trip 37, signal trip 937, code 
 
 * 20 MHz clock: rising edges at 25 ns + k*50 ns; other inputs move on falling edges
 vclk  clk   0 pulse(0 1.2 25n 0.1n 0.1n 24.9n 50n)
-* en high before reset release at 100 ns; az falls 278 clocks later, past the 256-clock guard
+* en high before reset release at 100 ns; az falls 798 clocks later, past the 768-clock guard
 ven   en    0 pwl(0 0 50n 0 50.1n 1.2)
 vrst  rst_n 0 pwl(0 0 100n 0 100.1n 1.2)
-vaz   az    0 pwl(0 1.2 14000n 1.2 14000.1n 0)
-* cal 64 clocks from 14500 ns, conv 1088 clocks from 18500 ns
-vcal  cal   0 pwl(0 0 14500n 0 14500.1n 1.2 17700n 1.2 17700.1n 0)
-vconv conv  0 pwl(0 0 18500n 0 18500.1n 1.2 72900n 1.2 72900.1n 0)
-* dec high at the K-th edge of a phase holds K counts: 14500 + 36*50 ns, 18500 + 936*50 ns
-vdec  dec   0 pwl(0 0 16300n 0 16300.1n 1.2 17800n 1.2 17800.1n 0 65300n 0 65300.1n 1.2)
+vaz   az    0 pwl(0 1.2 40000n 1.2 40000.1n 0)
+* cal 64 clocks from 40500 ns, conv 1088 clocks from 44500 ns
+vcal  cal   0 pwl(0 0 40500n 0 40500.1n 1.2 43700n 1.2 43700.1n 0)
+vconv conv  0 pwl(0 0 44500n 0 44500.1n 1.2 98900n 1.2 98900.1n 0)
+* dec high at the K-th edge of a phase holds K counts: 40500 + 36*50 ns, 44500 + 936*50 ns
+vdec  dec   0 pwl(0 0 42300n 0 42300.1n 1.2 43800n 1.2 43800.1n 0 91300n 0 91300.1n 1.2)
 
 * bridges and d_cosim each add 1 ns
 .model a2d adc_bridge in_low=0.6 in_high=0.6
@@ -31,30 +31,30 @@ aout [dazo ddecq dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid drerr]
 +    [azo dec_q c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid range_err] d2a
 
 .control
-tran 5n 73.2u
-* azo falls at the 8th edge after az falls: 14375 ns
+tran 5n 99.2u
+* azo falls at the 8th edge after az falls: 40375 ns
 meas tran azo_fall when v(azo)=0.6 fall=1
 meas tran decq_rise when v(dec_q)=0.6 rise=1
 meas tran valid_rise when v(valid)=0.6 rise=1
-* outputs at 73.1 us, after valid rose at the edge of 72925 ns
-meas tran vc9 find v(c9) at=73.1u
-meas tran vc8 find v(c8) at=73.1u
-meas tran vc7 find v(c7) at=73.1u
-meas tran vc6 find v(c6) at=73.1u
-meas tran vc5 find v(c5) at=73.1u
-meas tran vc4 find v(c4) at=73.1u
-meas tran vc3 find v(c3) at=73.1u
-meas tran vc2 find v(c2) at=73.1u
-meas tran vc1 find v(c1) at=73.1u
-meas tran vc0 find v(c0) at=73.1u
-meas tran vvalid find v(valid) at=73.1u
-meas tran verr find v(range_err) at=73.1u
+* outputs at 99.1 us, after valid rose at the edge of 98925 ns
+meas tran vc9 find v(c9) at=99.1u
+meas tran vc8 find v(c8) at=99.1u
+meas tran vc7 find v(c7) at=99.1u
+meas tran vc6 find v(c6) at=99.1u
+meas tran vc5 find v(c5) at=99.1u
+meas tran vc4 find v(c4) at=99.1u
+meas tran vc3 find v(c3) at=99.1u
+meas tran vc2 find v(c2) at=99.1u
+meas tran vc1 find v(c1) at=99.1u
+meas tran vc0 find v(c0) at=99.1u
+meas tran vvalid find v(valid) at=99.1u
+meas tran verr find v(range_err) at=99.1u
 let code = 512*(vc9 gt 0.6) + 256*(vc8 gt 0.6) + 128*(vc7 gt 0.6) + 64*(vc6 gt 0.6)
 let code = code + 32*(vc5 gt 0.6) + 16*(vc4 gt 0.6) + 8*(vc3 gt 0.6) + 4*(vc2 gt 0.6)
 let code = code + 2*(vc1 gt 0.6) + (vc0 gt 0.6)
 let valid = vvalid gt 0.6
 let range_err = verr gt 0.6
-let azo_delay_ns = (azo_fall - 14000n) / 1n
+let azo_delay_ns = (azo_fall - 40000n) / 1n
 let decq_rise_ns = decq_rise / 1n
 let valid_rise_ns = valid_rise / 1n
 echo "code = $&code"

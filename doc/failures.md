@@ -69,8 +69,9 @@ scratch core transient at tt.
 ## vaz settled in 6.3 us after enable, and the vcm loop had 51 deg
 Seen: vaz settled in 6.3 us after en and 8.8 us after a supply ramp; the first vcm loop had 51 deg of
 phase margin. Cause: the vaz driver crossed unity gain at 81 kHz with 1.3 nF on the line; the vcm
-loop's compensation zero was too low. Fix: vaz first stage and output current doubled; vcm zero
-resistor 2.6 to 15.6 kOhm with 5.4 pF. Now 3.2 and 3.4 us, and 79 to 91 deg. Runs: `startup` and
+loop's compensation zero was too low. Fix: vaz first stage and output current doubled; a longer vcm
+zero resistor with the 5.4 pF, now rppd w=0.5u l=60u, about 31 kOhm (120 squares of the kit's
+260 Ohm; this note first said 15.6 kOhm, which the netlist never held). Now 3.2 and 3.4 us, and 79 to 91 deg. Runs: `startup` and
 `cmloop` at every corner.
 
 ## Multi-line .func calling another .func failed
@@ -318,3 +319,174 @@ with "Timestep too small" at 1 ns (node vddb#branch, the bias's own supply sourc
 began; the other 14 runs of the row were within 1.5 LSB.
 Cause: not traced; the same deck runs at the nominal seed and at seeds 1 to 4 of that corner.
 Fix: none yet; listed in signoff/pending with the figures of the other runs.
+
+## The gate nodes shifted the crossing by 0.23 LSB where nothing leaks
+Seen: the 450 mV transfer at tt on the extracted core shifted its crossing by 116.7 uV (0.23 LSB)
+between the reference and the signal conversion, 131.5 uV of it on the gate nodes (measure.hold's
+direct crossing measure, `signoff sim signoff/groundquiet.toml transfer --corner tt --at vin=0.45`);
+the whole-length line had shown about 194 uV at tt on an earlier core (make crossings). No leakage
+acts at tt, and the code still read 0 LSB, since 450 mV is a whole number of LSBs.
+Cause: the two gate nodes' own capacitance. The pixel reaches inp through a_p = Cs / (Cs + Cg_p) and
+the ramp reaches inn through a_n = Cs / (Cs + Cg_n); between the two crossings the pixel falls by
+0.45 V, so the crossing moves by 0.45 V * (1 - a_p / a_n) = 0.45 V * (Cg_p - Cg_n) / (Cs + Cg). In the
+extraction of the first drawn core inp carried 0.540 fF more to vss than inn and 0.06 fF more to the
+replica's mirror node q than inn did to rd; every other coupling of the pair was equal within
+0.01 fF, or was to a net that stands at the same level at both crossings (x1 and x2, tail, cg). With
+Cs + Cg = 2046 fF (the fitted coupling a = 0.9773) that gives 0.45 V * 0.60 fF / 2046 fF = 132 uV,
+the measured 131.5 uV. A Cs mismatch enters only through Cg / (Cs + Cg), about 2% of it (R32).
+Fix: the layout script draws inp and inn with equal capacitance within 0.05 fF, and the transfer
+and hold decks print shift_lsb, which rows judge (transfer_shift at every corner, hold_shift_ff_hot).
+
+## The whole-length line at ff_hot shifted its crossing by 0.92 LSB
+Seen: the hold line at ff_hot on the first drawn core read -1 LSB with a crossing shift of 0.9245 LSB
+(462 uV referred to the pixel: 336.5 uV on the gate nodes, 150 uV on the storage nodes, -24 uV
+other), against the half LSB that inputs between whole LSBs need (R26)
+(`signoff sim signoff/groundquiet.toml hold --corner ff_hot`, measure.hold's direct crossing
+measure). About 130 uV of the gate-node part was the layout's gate-node imbalance (previous entry);
+on the schematic, which has no wiring, the same line shifted 0.725 LSB (197 and 192 uV).
+Cause, from DC operating points of the schematic at ff_hot with the hold nodes at their levels in
+the droop bench (bench/droop.sp; inputs 0.45 V apart, inp 0.593 V, inn 1.038 V, lp 0.325 V,
+ln 0.696 V), current into each node in pA, clock high / clock low where the latch matters:
+
+| node | device | pA |
+|---|---|---|
+| inp | sampling switch XSP: junction, and its channel with 0.44 V across it | +3.8 |
+| inp | pair XM1, cut off: drain overlap, its drain x1 floating up to 1.24 V | +6.3 |
+| inp | replica XRA | -0.9 |
+| inn | sampling switch XSN | +0.7 |
+| inn | pair XM2, carrying the whole tail: channel tunnelling | -4.7 |
+| inn | replica XRB | -2.3 |
+| lp | storage switch XSP, drain junction | +5.8 |
+| lp | latch XM1 | +1.0 / +6.2 |
+| ln | storage switch XSN | +3.0 |
+| ln | latch XM2 | -1.9 / -41.3 |
+
+Between the gate nodes 15 pA, between the storage nodes 28 pA (mostly latch XM2 while stage 1
+stands decided: the device on the lower storage node then carries the tail, the tail falls, and
+XM2, with no drain current, sits at Vgs near 0.65 V, its channel inverted). Averaging these
+currents over a clock in a transient gave no usable figure: the capacitive kicks through Cst and the
+pair dominated the integral and did not sum to the nodes' drift.
+Attempts (whole-length line at ff_hot, schematic, `signoff sim signoff/groundquiet.toml hold
+--corner ff_hot --schematic` on scratch copies of the committed tree):
+1. A catch device on the latch tail, gate at vrl, a quarter of a pair device: storage-node shift
+   192 to 125 uV, total 0.597 LSB. The latch bench at ss_cold with the supplies apart made no wrong
+   decision; delay 21.7 ns against 20.3 ns.
+2. And Cst 450 to 900 fF: storage-node shift 64 uV, total 0.483 LSB.
+3. And Cs 2 to 3 pF: gate-node shift 132 uV, total 0.362 LSB (181 uV), code 900, 0 LSB.
+Fix: all three (circuit/latch.spice XMC, circuit/azstore.spice, circuit/sampler.spice); the array
+load, the bias drivers and the drawn core follow. The row hold_shift_ff_hot judges the shift on the
+extracted core.
+
+## One mismatch seed of the transfer row stopped at ss_cold: traced
+Seen: transfer_mismatch at ss_cold, sample 5, stopped at 1 ns with "Timestep too small" at
+vddb#branch (clean-clone run of commit 061f57b; entry above).
+Cause: the array load's switch-gate sources, B-sources clamped with min and max on the az and azo
+levels (Bazo azob vss v={v(vdd,vss)*(1-min(1,max(0,v(azo,vss)/vddd)))}), rested on the corner of
+their clamp at the operating point, where d_cosim's outputs hold azo at exactly 0 V. The clock's first
+edge fed through onto azo and moved it back and forth across the corner; the source's derivative
+on the 1278 switch gates, fed from vddb, jumped each time and Newton failed. Scratch runs of the
+seed-5 deck, each a few seconds: Bazo without the clamp ran through; Baz without it still stopped;
+clock edges of 2 ns ran; reltol 1e-3 ran; the clock delayed by 50 ns with a 0.1 ns step still
+stopped, at 0.57 ps.
+Fix: the clock starts high, so the operating point holds the latch in reset; decks started from
+the operating point hold azo high until the counter's own azo is up at 52 ns; the clamps are gone
+from bench/array_load.inc (az and azo lie within 0 to vddd in every bench). Run: the seed-5 deck at
+ss_cold then read 0 LSB, shift 0.18 LSB, with no fallback note, in 1.8 minutes.
+
+## Decks started with en high fell back to a transient operating point
+Seen: the transfer deck with en high at its operating point needed ngspice's transient fallback
+(scratch operating point at tt); and with the storage switches open at the operating point (azo 0
+from d_cosim) lp and ln floated, lp at 0.13 V and the array's storage nodes at 1.0 V against vrl
+0.59 V.
+Cause: the bias core's zero-current state, which the operating point can reach as well as the one
+that en sets; and d_cosim's outputs, which are 0 at DC.
+Fix: nodesets on the bias core's pb and nb pointing at the state that en sets, and the bench holding
+azo high until the counter's azo is up. Run: `signoff sim signoff/groundquiet.toml transfer --corner
+tt --at vin=0.45 --samples 0`, no fallback note.
+
+## CI levers: operating-point starts, the short guard, the time-step control
+Seen: the clean-clone run took 282 core-minutes (R30); the line decks took about 170 steps a clock,
+median step 0.05 ns, 79% of them within 5 ns of a clock edge.
+Levers, each on the transfer deck at tt, 450 mV, extracted core, unless named:
+- `set xtrtol=7` (ngspice forces trtol to 1 when XSPICE devices are in a deck): 191 to 104 s of user
+  time, 93 steps a clock, shift 0.2332 to 0.2330 LSB, code unchanged. Kept, for every deck
+  (signoff/groundquiet.toml [spice] init).
+- xtrtol=14: 81 s, shift 0.2307 LSB. Not kept: the default 7 is the smaller move.
+- reltol 1e-3, alone or with xtrtol: 89 and 49 s, shift moved by up to 0.008 LSB, but on the offset
+  deck it stopped sample 3 with "timestep too small". Not kept.
+- The operating-point start with a counter built with a 16-clock guard (GUARD in rtl/counter.sv, 256
+  in the product and in the function rows, the startup deck and the counter's benches): transfer 6
+  to about 1.8 minutes a run, column_stale 9 to 3.5, column_enable 9 to 4.9, hold 20 to 8.6.
+- Offset deck (mismatch samples 1 to 3 at tt): a 5 ns largest step with a 1 us az, 47 to 40 s,
+  residuals within 5 uV; trtol=14 on top, 30 s, within 5 uV (kept); az 0.5 us, within 2 uV, not
+  kept (1 us, as in a line); twice the slope with a 13.5 mV span moved sample 1 by 0.29 mV,
+  rejected. A shorter span cannot keep the reach: the decision delay puts each crossing about
+  2.6 mV beyond the offset at tt, so the 8 mV span at this slope reads offsets up to about 5 mV
+  (about 4.2 mV at ss_cold, by its 313 ns delay).
+
+## Latch stage 2 lost its state in every reset with vddd above vdd
+Seen: dec crossed half rail in 133 clock-high phases of the latch bench at ss_cold with vdd 1.08 V
+and vddd 1.32 V (bench/latch.sp's dec_moves, schematic latch), while decision_errors read 0, since
+the rows read dec 24 ns after the falling edge (design review R27).
+Cause: in reset stage 1 rests one |Vgs| below vdd, so the stage-2 set devices on vddd saw |Vgs| near
+0.75 V and overpowered both 0.75 uA feet.
+Attempts: (1) a clocked PMOS cut on the vddd side of each set device: the stage-1 node's step at
+reset kicked the floating high node, q reached 1.56 V on a 1.32 V supply and the hysteresis 3.4 mV
+(ss_cold, 1.08/1.32); (2) the cut at the latch node instead: a decision still flipping stage 2 at
+the rising edge was left with q at 0.49 V, dec_moves 1 (ff_hot, 1.32/1.08).
+Fix: the cut devices XM12 and XM13 at the latch nodes on ck2, high while clk is high, and keepers
+XMKC, XMKQ and XMKQB on ck1, on only in reset, so that stage 2 is a whole latch while stage 1
+resets. dec_moves 0 and decision_errors 0 at tt, ss_cold and ff_hot with equal supplies, at ss_cold
+1.08/1.32, ff_hot 1.32/1.08 and ff_hot 1.08/1.32 (latch bench, schematic); vddd 0.273 uA at ss_cold
+1.08/1.32 against 1.39 uA before. Rows latch_hold_supplies_apart and latch_hold_supplies_apart_low.
+With vddd above vdd both set devices conduct at the start of evaluation, so dec can glitch while
+clk is low, which the counter never samples; the latch bench's delay then reads its first crossing,
+3 to 4 ns.
+
+## The drawn core's differential pairs carried unequal capacitance
+Seen: inp 21.64 fF against inn 21.15 fF, outp 59.08 against outn 58.70 (signoff extract of the first
+drawn core).
+Cause, net by net: the replica pair RA and RB sat side by side on one side of the axis, which stacked
+inp and inn on two levels with long tracks; tracks of stacked pairs spanned the channel unevenly, so
+single trunks crossed only one of them; the tail loop's capacitor sat 4.6 um beside one noise
+capacitor (0.3 fF more on outp to p.vt); the p.tail and p.vt trunks ran over the outer load devices.
+Fix in layout/core.tcl: RA and RB mirrored about the axis; stacked pairs' tracks span the whole
+channel, every stub runs to the farther level, and channels beside a signal pair count as even; the
+loop capacitor on the axis between the storage pair; trunks kept off devices in ABBA rows. Now inp
+9.145 / inn 9.154 fF, outp 70.314 / outn 70.334 (with the 900 fF storage capacitors), lp 14.414 /
+ln 14.413, xn 17.223 / xp 17.225; the worst switching-net coupling difference to any pair 0.047 fF.
+`signoff run signoff/core.toml` passes (DRC, LVS, core_gain, the LVS fault), area 20,785 um2.
+
+## The array as built: vrl took 21 us and vaz 12 us to settle after enable
+Seen: with bench/array_load.inc rebuilt from the blocks' sizes, the startup deck at tt put vrl in band
+21.4 us and vaz 11.8 us after en (limit 10 us).
+Cause: at enable the preamp outputs rise about 1 V under the storage capacitors, and the vrl driver's
+12 uA class-A sink returned that charge slowly; the ramp side's Cs recover through the ramp line's
+2 kOhm, and the vaz driver's transconductance (about 5.6 mS) left an error on that current.
+Fix: the vrl driver's class-A sink at 24 uA and a dead-zone sink helper that acts only beyond about
+50 mV above its reference (up to 240 uA); the vaz driver with a 24 uA first stage, a 48 uA output
+and a 312 kOhm gate shunt. With Cs 3 pF and Cst 900 fF the startup deck reads 8.45 (tt), 9.68
+(ss_cold) and 7.79 us (ff_hot), 8.71 us at tt with vdd 1.32 V and vddd 1.08 V. Bias current at tt
+240 to 313 uA, about 0.5 uA a column.
+Also met on the way: cap_cmim's 55 mOhm series resistor divided by m=1278 stopped the cmloop operating
+point (the array load uses the kit's cmim_core); the array's load devices drawn with ng=8 stopped
+the startup deck's supply ramp at 2 ns (ng=1 now); the helper's threshold at 0.6 of its tail left
+its mirror sinking about 1 uA at rest and moved vrl 2.9 mV (0.8 now).
+
+## The loop deck's step transient stopped at every corner
+Seen: cmloop, with the open loops, the closed-loop bias and the tail-loop cores all carrying the
+array load, stopped its vcm step transient at 12 fs ("timestep too small", vddd#branch), so the row
+cm_loop_stability read "not measured" though every margin had printed.
+Cause: not traced; the transient ran with either the open loops or the tail-loop cores removed.
+Fix: the step transient in a deck of its own (bench/vcmstep.sp, no row). cmloop at ss_cold: eight
+margins from 73.2 to 110.9 deg.
+
+## The first az after enable is short for the array's ramp line
+Seen: the column deck at tt from enable put vaz 1.676 mV from its final value when the first az fell
+(row bias_settle, limit 1 mV); vrl was within 0.24 mV.
+Cause: with az closed the array's ramp line carries the other columns' ramp-side Cs, 1.92 nF through
+2 kOhm, 3.8 us; vaz rising 1 V at enable kicks that line through Cs, and its recovery current through
+vaz's driver is the error. When the first az fell (264 clocks after enable) the array's ramp line was
+still 43 mV above its generator, which the other columns would store.
+Fix: none yet. The first az after enable needs about 35 us (700 clocks), and the counter's guard
+with it; listed in signoff/pending.
