@@ -14,7 +14,7 @@ Groundquiet offset bench: residual input offset after analog auto-zero, before d
 * crossings about 2.6 mV (tt) past the offset, so offsets up to about 5 mV either side are read;
 * twice the slope moved sample 1's residual by 0.29 mV (scratch run), so the span and slope stay.
 .param tclk=50n r0=0.6 p0=0.9 span=8m sweep=1.3u taz=1u
-.csparam taz={taz} t1={taz+8*tclk+200n} sweep={sweep} span={span} vdigital={vddd}
+.csparam tclk={tclk} taz={taz} t1={taz+8*tclk+200n} sweep={sweep} span={span} vdigital={vddd}
 .func slew(u,n) {min(1,max(0,u/n))}
 
 Vdd vdd 0 {vdd}
@@ -56,12 +56,38 @@ let tstop = t1 + 2*sweep + 100n
 * 1 ns the residuals moved by 4 uV (mismatch samples 1 to 3 at tt)
 tran 1n $&tstop 0 5n
 meas tran rest find v(ramp) at=$&taz
+* the crossings as the counter reads them: dec sampled at each rising clock edge, armed by a low
+* sample as the counter is. Reading dec's own edges, a stage-2 flip that began late in a decision
+* and that the reset's keepers turned back (dec high for 10 to 20 ns after the edge) was taken for
+* the up-going crossing in 11 of 30 samples at ss_cold (doc/failures.md).
 let half = vdigital/2
-meas tran tdown when v(dec)=$&half rise=1 from=$&t1
-* the up-going crossing is the first fall after the down-going one: dec can still be high at t1
-meas tran tup when v(dec)=$&half fall=1 from=tdown
-meas tran vdown find v(ramp) at=tdown
-meas tran vup find v(ramp) at=tup
+let tk = tclk*ceil(t1/tclk)
+let armed = 0
+let tdown = -1
+let tup = -1
+while tk < tstop - tclk
+  meas tran dk find v(dec) at=$&tk
+  if armed = 0
+    if dk < half
+      let armed = 1
+    end
+  else
+    if tdown < 0
+      if dk > half
+        let tdown = tk
+      end
+    else
+      if dk < half
+        let tup = tk
+        break
+      end
+    end
+  end
+  let tk = tk + tclk
+end
+* a sweep that never crossed leaves tdown or tup at -1: these measures then fail and void the run
+meas tran vdown find v(ramp) at=$&tdown
+meas tran vup find v(ramp) at=$&tup
 let residual_mv = 1000*((vdown + vup)/2 - rest)
 let hysteresis_mv = 1000*(vup - vdown)
 echo "residual_mv = $&residual_mv"

@@ -649,6 +649,10 @@ foreach pair [lreverse $mirrors] {
     dict set trunk $a [list [expr {-$s}]]
     dict set trunk $b [list $s]
 }
+# the reset gate takes the axis, which no other trunk uses: one trunk there is its own mirror image,
+# and its pins lie near the axis in both rows it reaches. As a mirrored pair at +-19.6 um it carried
+# 27.8 fF, charged from vdd every clock (signoff extract; column power 10.143 uW at tt, doc/failures.md).
+dict set trunk l.rstb [list 0.0]
 # a net that meets no signal pair: one slot near its pins
 foreach net [lsort [dict keys $present]] {
     if {[dict exists $trunk $net] || [dict get $present $net] < 2} continue

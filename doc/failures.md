@@ -488,5 +488,30 @@ Cause: with az closed the array's ramp line carries the other columns' ramp-side
 2 kOhm, 3.8 us; vaz rising 1 V at enable kicks that line through Cs, and its recovery current through
 vaz's driver is the error. When the first az fell (264 clocks after enable) the array's ramp line was
 still 43 mV above its generator, which the other columns would store.
-Fix: none yet. The first az after enable needs about 35 us (700 clocks), and the counter's guard
-with it; listed in signoff/pending.
+Fix: the counter's enable guard at 768 clocks (rtl/counter.sv, GUARD), so the first az after enable
+lasts 776 clocks from the release of reset (about 39 us), about ten of the array line's time constants.
+The column deck's runs at the three corners are in the README's table (row bias_settle).
+
+## The residual-offset deck read a turned-back stage-2 flip as a crossing
+Seen: row residual_offset at ss_cold, -6.38 mV (mean less 3 sigma of 30 samples; the clean-clone CI
+run of the commit with the stage-2 cut devices). In 11 of the 30 samples the up-going crossing was
+read 5 to 19 ns after the down-going one, with a negative sweep split (-0.06 to -0.22 mV), and these
+samples read -2.4 to -4.3 mV; the other 19 read -1.12 to 0.72 mV (signoff sim offset --corner
+ss_cold --samples 30, extracted core).
+Cause: the deck took dec's own edges. Near the crossing, stage 2 of those samples was still flipping
+when clk rose; the reset cut its set branch, its keepers regenerated the stage back, and dec was high
+for 10 to 20 ns after the edge. The counter samples dec at the rising edge and read low there; the
+deck read the pulse as both crossings.
+Fix: the deck reads dec as the counter does, sampled at each rising clock edge and armed by a low
+sample. ss_cold, 30 samples: residual -0.92 to 0.92 mV, mean -/+ 3 sigma -1.33 to 1.85 mV.
+
+## Column power over its limit with stage 2 held through reset
+Seen: the decision deck at tt read column_uw = 10.143 (limit 10) on the extracted core with the
+stage-2 cut devices and keepers; vddd carried 2.33 uA, all of it switching.
+Cause: the clock buffers' outputs ran as mirrored pairs of trunks far from the axis: the slots near
+it hold the latch's pairs. The extraction gave ck1 31.8 fF, ck2 30.5 fF and the reset gate rstb
+27.8 fF; rstb is charged from vdd every clock.
+Fix (first attempt): rstb takes the axis, a slot no other trunk uses, as a single trunk that is its
+own mirror image; its pins lie near the axis in both rows that it reaches. rstb 8.9 fF, the pairs'
+balance unchanged (lp/ln 14.306/14.306 fF, xn/xp 17.235/17.237 fF). Decision deck at tt on the
+redrawn core: column_uw = 9.397, avdd variation 5.98 %, worst delay 300.5 ns.
