@@ -19,12 +19,12 @@ Bazo azob vss v={v(vdd,vss)*(1-v(azo,vss)/vddd)}
 * az switches XSP, XSN to vaz
 XSAP gp azb vaz vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=639 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XSAN gn azb vaz vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=639 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* gate nodes: 21.6 fF wiring of inp in the drawn core's extraction (signoff extract signoff/core.toml
-* core) and 4 fF from the sampler to the core (circuit/column.spice); 7 fF of the pair's and
-* replica's gates for a common-mode move, whose sources follow (.ac of the schematic core at tt,
-* inp and inn tied: 13.4 fF for both)
-Cgwp gp vss 25.6f m=639
-Cgwn gn vss 25.6f m=639
+* gate nodes: 9.1 fF wiring of inp in the drawn core's extraction (signoff run signoff/core.toml:
+* the sum of the net's C lines, inp 9.145 and inn 9.154 fF) and 4 fF from the sampler to the core
+* (circuit/column.spice); 7 fF of the pair's and replica's gates for a common-mode move, whose
+* sources follow (.ac of the schematic core at tt, inp and inn tied: 13.4 fF for both)
+Cgwp gp vss 13.1f m=639
+Cgwn gn vss 13.1f m=639
 Cgdp gp vss 7f m=639
 Cgdn gn vss 7f m=639
 * Cs, 3 pF a side (XCP, XCN), driven side first as in the sampler
@@ -40,19 +40,19 @@ Crc rcopy vss 5p
 * ---- vrl: azstore (circuit/azstore.spice) and the preamp outputs (circuit/preamp.spice) ----
 * storage switches XSP, XSN to vrl
 XSR lps azob vrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1278 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* latch-side nodes: 12 fF wiring of lp (circuit/core_wireload.spice, from the extraction); 2 fF of
+* latch-side nodes: 14 fF wiring of lp (circuit/core_wireload.spice, from the extraction); 2 fF of
 * the latch input gate for a common-mode move (.ac of the schematic latch at tt)
-Clpw lps vss 12f m=1278
+Clpw lps vss 14f m=1278
 Clpd lps vss 2f m=1278
 * Cst, 900 fF a side (XCP, XCN), latch side first as in azstore
 CCST lps outs cmim_core w=24.5 l=24.5 scale=1 m=1278
 * preamp outputs: held at vcm by the triode devices (XM5, XM6), with the 150 fF noise capacitors
-* (XCOP, XCON), 63 fF of wiring (circuit/core_wireload.spice) and 72 fF of the output devices'
+* (XCOP, XCON), 70 fF of wiring (circuit/core_wireload.spice) and 72 fF of the output devices'
 * junctions and overlaps (.ac of the schematic preamp at tt: 223 fF and 1.91 uS a side, the
 * noise capacitor's 152 fF included)
 XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 m=1278 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 CCO outs vss cmim_core w=10 l=10 scale=1 m=1278
-Cow outs vss 63f m=1278
+Cow outs vss 70f m=1278
 Cod outs vss 72f m=1278
 
 * ---- vbp: preamp gates, drain and source on vdd (the .ac gives them about a third more than
@@ -63,20 +63,24 @@ XMP vdd vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1278 as=2.72p ad=2.72p ps=16.6
 * cascode-gate source XMPB and tail-loop reference XMB
 XMPB vdd vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=639 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR vdd vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=639 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-* vbp wiring in the drawn core's extraction
-Cwbp vbp vss 37f m=639
+* vbp wiring in the drawn core's extraction (the sum of the net's C lines, 59.1 fF)
+Cwbp vbp vss 59f m=639
 
 * ---- vbl: latch gates (circuit/latch.spice), drain and source on vss ----
 * stage-1 tail XMT
 XML vss vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 m=639 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * stage-2 feet XMFQ, XMFQB
 XMLF vss vbl vss vss sg13_lv_nmos w=3u l=6u ng=1 m=1278 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vbl wiring in the drawn core's extraction
-Cwbl vbl vss 34f m=639
+* vbl wiring in the drawn core's extraction (32.1 fF)
+Cwbl vbl vss 32f m=639
 
-* ---- in-core wiring of vcm and vrl (extraction: 1.4 and 2.8 fF a column) ----
+* ---- vrl: the latch's tail catch XMC, its channel on for a common-mode move ----
+XMLC vss vrl vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=639 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- in-core wiring of vcm and vrl (extraction: 1.4 and 18.1 fF a column; vrl reaches the tail
+* catch across the latch) ----
 Cwcmc vcm vss 1.4f m=639
-Cwrlc vrl vss 2.8f m=639
+Cwrlc vrl vss 18.1f m=639
 
 * ---- line wiring across the array, 20 pF each: an estimate, the array is not drawn (the drawn
 * core is 120.5 um wide, so 640 columns span 77 mm; 20 pF is 0.26 fF/um) ----

@@ -16,7 +16,9 @@ XBN enb env vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * Core: beta multiplier on rsil, weak inversion, about 3 uA a branch at tt
 * pb: PMOS unit gate (w=16u l=4u ng=2 carries one core unit)
 * nb: NMOS unit gate (w=10u l=1u ng=2 carries one core unit), for tails and sinks where accuracy is loose
-* vbr, vcn, vc2: gates of low-drain sinks built of 6u/6u tail units (one unit 1.5 uA at tt)
+* vbr, vcn, vc2: gates of low-drain sinks built of 6u/6u tail units (one unit 1.45 uA at tt: two
+* carry the vbr diode's 2.90 uA, DC operating point of this schematic at tt). The preamp's 1.7 uA
+* tail and 0.86 uA loads are no such units: its tail is regulated in the column by its own loop.
 .subckt bias_core en vdd vss pb nb env enb vbr vcn vc2
 XE en vdd vss env enb bias_enable
 * beta multiplier, K = 8

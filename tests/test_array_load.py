@@ -27,6 +27,7 @@ PAIRS = [
     ("preamp.spice", "preamp", ["XMB"], "XMPR", 639),
     ("latch.spice", "latch", ["XMT"], "XML", 639),
     ("latch.spice", "latch", ["XMFQ", "XMFQB"], "XMLF", 1278),
+    ("latch.spice", "latch", ["XMC"], "XMLC", 639),
 ]
 
 
@@ -131,6 +132,51 @@ def test_garbled_block_fails(tmp_path):
     path.write_text(path.read_text().replace("w=0.5u l=19.5u", "w=0.5x l=19.5u"))
     with pytest.raises(ValueError):
         mismatches(tmp_path / "circuit", ROOT / "bench" / "array_load.inc")
+
+
+# array wiring capacitor -> the schematic wire load of the same net (circuit/core_wireload.spice)
+WIRES = [("Clpw", "Cwlp"), ("Cow", "Cwop")]
+
+
+def plain_caps(path, names):
+    """Name -> value of the named two-terminal capacitors."""
+    found = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] in names:
+            found[words[0]] = value(words[3])
+    return found
+
+
+def wire_mismatches(wireload, load):
+    ours = plain_caps(load, [a for a, _ in WIRES])
+    theirs = plain_caps(wireload, [b for _, b in WIRES])
+    found = []
+    for a, b in WIRES:
+        if a not in ours or b not in theirs:
+            raise ValueError(f"no {a} in {load} or no {b} in {wireload}")
+        if abs(ours[a] / theirs[b] - 1) > 0.05:
+            found.append(f"{a}={ours[a]:g} against {b}={theirs[b]:g}")
+    return found
+
+
+def test_array_wiring_follows_the_core_wire_loads():
+    assert wire_mismatches(ROOT / "circuit" / "core_wireload.spice",
+                           ROOT / "bench" / "array_load.inc") == []
+
+
+def test_a_wire_load_change_fails(tmp_path):
+    path = tmp_path / "core_wireload.spice"
+    path.write_text((ROOT / "circuit" / "core_wireload.spice").read_text()
+                    .replace("xcore.lp 0 14f", "xcore.lp 0 28f"))
+    assert wire_mismatches(path, ROOT / "bench" / "array_load.inc") == ["Clpw=1.4e-14 against Cwlp=2.8e-14"]
+
+
+def test_missing_wire_load_fails(tmp_path):
+    path = tmp_path / "core_wireload.spice"
+    path.write_text("* empty\n")
+    with pytest.raises(ValueError):
+        wire_mismatches(path, ROOT / "bench" / "array_load.inc")
 
 
 def test_settle_worst_takes_the_largest_either_order():
