@@ -20,7 +20,7 @@ build/rtl:
 	mkdir -p $@
 
 # d_cosim loads these; decks under signoff give "$ROOT/build/rtl/counter_cosim.vvp".
-# The product's 256-clock guard; and the short guard for decks that judge no start-up
+# The product's 768-clock guard; and the short guard for decks that judge no start-up
 build/rtl/counter_cosim.vvp: $(COUNTER_RTL) rtl/counter_cosim.sv | build/rtl
 	$(IVERILOG) -s counter_cosim -o $@ $^
 

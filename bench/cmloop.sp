@@ -91,13 +91,13 @@ foreach l cmon cmoff azon azoff rlon rloff
     set what = "vcm regulator, azo low: 1278 triode devices onto the preamp outputs, Cst floating"
   end
   if k = 2
-    set what = "vaz driver, az high: 1278 Cs, 2.56 nF, half to the array's ramp line, half to its pixel lines"
+    set what = "vaz driver, az high: 1278 Cs, 3.83 nF, half to the array's ramp line, half to its pixel lines"
   end
   if k = 3
     set what = "vaz driver, az low: wiring and the open switches"
   end
   if k = 4
-    set what = "vrl driver, azo high: 1278 storage nodes, Cst 575 pF onto the preamp outputs"
+    set what = "vrl driver, azo high: 1278 storage nodes, Cst 1.15 nF onto the preamp outputs"
   end
   if k = 5
     set what = "vrl driver, azo low: wiring and the open switches"

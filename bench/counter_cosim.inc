@@ -2,7 +2,7 @@
 * Vectors list their bits from the most significant down. en is the bias's own input node.
 * The including deck gives the counter's build as the model cnt_logic:
 *   .model cnt_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/counter_cosim.vvp"]
-* (the product's 256-clock enable guard), or counter_cosim_short.vvp (make rtl: a 16-clock guard,
+* (the product's 768-clock enable guard), or counter_cosim_short.vvp (make rtl: a 16-clock guard,
 * for decks that start the bias from its operating point).
 .model cnt_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model cnt_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n

@@ -15,7 +15,7 @@
 .param a1='opstart > 0 ? 30 : 782' c1='a1+20' s1='c1+98' nw='vin1/lsb+64-w1'
 * Timing rule before each later az (rises at l2+0.5): the ramp back at its rest level tsr clocks,
 * and the pixel at its next reset level tsp clocks, before az rises; both stay until az falls.
-* With az closed the array's ramp-side Cs (1.28 nF) hang on the ramp line through 2 kOhm (2.6 us),
+* With az closed the array's ramp-side Cs (1.92 nF) hang on the ramp line through 2 kOhm (3.8 us),
 * so the ramp must not move under az. With az open the array's ramp line carries each Cs in series
 * with its gate node, about 21 pF, with its 5 pF wiring 52 ns on 2 kOhm: tsr = 10 clocks (500 ns)
 * is 9.6 of them, so a full-scale 0.47 V return settles within 30 uV (0.06 LSB). The pixel line

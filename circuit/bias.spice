@@ -115,8 +115,8 @@ XMD d d vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.7
 XMM g d vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 * 312 kOhm shunt: with the 48 uA output, the driver's transconductance holds vaz within 1 mV of
 * its level while the array's ramp line recovers through 2 kOhm (208 kOhm left 1.08 mV at the first
-* az's fall at ss_cold, column deck); the gate pole stays above unity gain with 2.56 nF on the line,
-* and the loop is stable with wiring alone too (cmloop deck, Cs 3 pF: 3.8 nF on the line)
+* az's fall at ss_cold, column deck); the gate pole stays above unity gain with 3.83 nF on the line
+* (1278 Cs of 3 pF), and the loop is stable with wiring alone too (cmloop deck)
 XRS g d vss rppd w=0.5u l=600u
 * output: 48 uA at rest, twice the first cut's, for the transconductance above; the PMOS doubled
 * with it keeps the gate's rest level, so vaz stays where it was (24 uA in 32u/0.5u had moved it
@@ -147,7 +147,7 @@ XCC out cz cap_cmim w=40u l=40u
 XRZ cz g vss rppd w=0.5u l=60u
 XOG g env vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOO out enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Sink helper. At enable the preamp outputs follow vcm up by about 1 V under the 575 pF of
+* Sink helper. At enable the preamp outputs follow vcm up by about 1 V under the 1.15 nF of
 * storage nodes that vrl holds; the class-A sink's 12 uA took 20 us to return vrl (startup deck,
 * tt, array as built). A pair on one core unit (3 uA) compares fb with ref; its fb side, mirrored,
 * meets a sink of 0.8 unit, so only beyond about 50 mV above ref (weak inversion, I1 = 0.8 of the

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed by reading before any circuit was drawn (R1 to R12), by a second reading of the
-plan against the specification (C1, C2), and again once the first whole column had been read and run
-(R13 to R23). Each row gives the failing case, its severity, the fix taken into the design, the test
+plan against the specification (C1, C2), once the first whole column had been read and run
+(R13 to R23), once the drawn core had been read and run (R24 to R33), and by a reading of the
+revised plan (R34 to R38). Each row gives the failing case, its severity, the fix taken into the design, the test
 or run that covers it, and what that run gave. Unless a row says otherwise the results come from the
 clean-clone sign-off run named in doc/datasheet.md, on the extracted core with the sampler and bias as
 schematics. Open items are listed in signoff/pending.
@@ -43,7 +44,8 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - The row runs 30 seeds at each of the three corners, 5 us each.
      - offset bench, row residual_offset
-     - -1.98 to 2.10 mV (tt), -1.69 to 2.00 mV (ss_cold), -2.00 to 2.21 mV (ff_hot)
+     - -1.67 to 2.18 mV (tt), -1.41 to 1.94 mV (ss_cold), -1.73 to 2.35 mV (ff_hot); the deck reads dec as the
+       counter samples it (doc/failures.md)
    * - R5
      - A model with one coupling factor and constant gain, delay and offset shows no error after
        correction by construction.
@@ -54,38 +56,40 @@ schematics. Open items are listed in signoff/pending.
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
-     - Cs of 1 pF, now 2 pF, a side; column gain mismatch reported by the fixed-pattern-noise row.
+     - Cs of 1 pF, now 3 pF, a side; column gain mismatch reported by the fixed-pattern-noise row (see
+       R32 for what the ratio moves).
      - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); row
        transfer_mismatch (5 seeds at each corner, in CI)
-     - transfer_mismatch 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending; the 30-seed record ran 12, 10 and 12 seeds at tt, ss_cold and
-       ff_hot on an earlier latch (worst -1, +1, -1 LSB, no miss); the rest did not run
+     - transfer_mismatch: all 15 runs 0 LSB; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
+       and 12 seeds on an earlier latch with 2 pF Cs (worst -1, +1, -1 LSB, no miss) and was not run again
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
      - high
      - vaz from vcm through a pair replica; switch gates driven from vdd.
      - preamp bench at both ends of the range, every corner; make crossings at ff, 100 C, 1.08 V
-     - preamp_gain 10.58 to 14.05 over the corners; 12.0 to 12.1 at ff, 100 C, 1.08 V (doc/crossings.md, an earlier latch)
+     - preamp_gain 10.59 to 14.05 over the corners; 12.0 to 12.1 at ff, 100 C, 1.08 V (doc/crossings.md, an earlier latch)
    * - R8
      - Gain that moves with the input common mode moves the stored offset (0.26 mV at ss_cold).
      - high
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
-     - flatness 1.22% (tt), 0.39% (ss_cold), 2.00% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
-       transfer_mismatch 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending
+     - flatness 1.22% (tt), 0.41% (ss_cold), 1.92% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
+       transfer_mismatch all 15 runs 0 LSB; transfer_shift -0.043, -0.042 and -0.031 LSB
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
      - Array loads switched by az and azo in every bench; vaz buffered; first auto-zero held until
        the lines settle.
-     - column bench from enable; startup bench with bench/array_load.inc
-     - function 0 LSB on both lines at every corner; bias_startup 5.97 to 6.85 us
+     - column bench from enable; startup bench with bench/array_load.inc (rebuilt, R24)
+     - function 0 LSB on both lines at every corner; bias_startup 6.46 to 9.66 us; bias_settle 0.010 to
+       0.032 mV
    * - R10
      - Clock quantization decides the model agreement by chance of phase.
      - medium
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay worst 313 ns (ss_cold); the agreement is open (model not built)
+     - decision_delay worst 356.8 ns (ss_cold); the agreement is open (model not built)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -98,27 +102,28 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - 5 us offset deck, windowed lines, short block benches.
      - .ci/run prints its wall time
-     - 2434 s (commit edaa405, the mismatch row then at tt only) and about 3010 s (commit 061f57b, the row at every corner), both over the 30-minute aim
+     - 1547 s wall time, 169.5 core-minutes (see R30)
    * - R13
      - A whole-length 450 mV line at ff_hot read -6 LSB: leakage on the gate and storage nodes.
      - high
      - Each term at its cause (doc/failures.md, with the table of currents): pair 8u/0.5u, narrow
-       switches, Cs 2 pF, Cst 450 fF, latch input pair 2u/0.3u.
+       switches, latch input pair 2u/0.3u; then the latch tail catch, Cst 900 fF and Cs 3 pF (R26).
      - row hold_ff_hot, whose bench prints the drift of inp - inn and lp - ln; make crossings runs
        the same line at tt and ss_cold
-     - hold_ff_hot -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes; the half-LSB aim is not reached; -1 LSB at tt and 0 at ss_cold on an
-       earlier latch (doc/crossings.md)
+     - hold_ff_hot 0 LSB; hold_shift_ff_hot 0.312 LSB: 129.2 uV on the gate nodes, 42.9 uV on the
+       storage nodes, -16.3 uV else; the lines at tt and ss_cold ran on an earlier latch
+       (doc/crossings.md, -1 and 0 LSB) and not again
    * - R14
      - The noise estimate read 268.4 uVrms against 200.
      - high
-     - 150 fF on each preamp output, 20 fF on each latch stage-1 node, Cs 2 pF, Cst 450 fF.
+     - 150 fF on each preamp output, 20 fF on each latch stage-1 node, Cs 3 pF, Cst 900 fF.
      - row input_noise, every term printed
-     - 138.5 uVrms for the code, 128.9 for one comparison (tt)
+     - 131.3 uVrms for the code, 116.8 for one comparison (tt)
    * - R15
      - A line converted across an enable drop read valid and 16 LSB off.
      - high
-     - The counter takes en; en low clears the held reference and valid; a guard of 256 clocks from
-       en to az falling.
+     - The counter takes en; en low clears the held reference and valid; a guard from en to az
+       falling, 256 clocks in the plan and 768 in the product (R24).
      - tb/counter_tb.sv (en low in each phase, az 255 and 256 clocks after en, en high at reset
        release, a reset pulse with en steady); rows enable_drop_tt and enable_recovery_tt
      - 0 failures; the dropped line read valid 0, the next line 0 LSB
@@ -126,8 +131,8 @@ schematics. Open items are listed in signoff/pending.
      - The vaz and vrl drivers had no stability shown, while their loads change many times over.
      - high
      - Their phase margins printed at both loads.
-     - row cm_loop_stability (seven loops and loads)
-     - 69.2 to 86.5 deg over the seven loops and three corners
+     - row cm_loop_stability (four loops at two loads each)
+     - 70.5 to 111.0 deg over the four loops at two loads each and three corners
    * - R17
      - Benches read currents from device names, which extraction renames.
      - medium
@@ -139,7 +144,7 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - Each transient deck sets its own maximum step; the hold row first among the project's rows.
      - .ci/run's wall time
-     - 2434 s (commit edaa405, the mismatch row then at tt only) and about 3010 s (commit 061f57b, the row at every corner), both over the 30-minute aim; a larger step did not shorten the line decks (doc/failures.md)
+     - 1547 s wall time (R30); a larger step did not shorten the line decks (doc/failures.md)
    * - R19
      - The vbn line fed nothing and drew 24 uA.
      - low
@@ -149,7 +154,8 @@ schematics. Open items are listed in signoff/pending.
    * - R20
      - The enable guard, timed to the end of the reference conversion, failed every line bench.
      - high
-     - The guard runs from en rising to az falling; every line bench holds its first az 264 clocks.
+     - The guard runs from en rising to az falling; every line bench from enable holds its first az
+       776 clocks (guard 768, R24), every deck from the bias's operating point 24 clocks (guard 16, R37).
      - tb/counter_tb.sv cases; all line benches
      - 0 failures; every line valid
    * - R21
@@ -157,7 +163,7 @@ schematics. Open items are listed in signoff/pending.
      - high
      - en level-shifted to vdd inside the bias.
      - rows preamp_gain_supplies_apart and bias_startup_supplies_apart; make crossings
-     - preamp gain 10.58 to 10.79 and start-up within 6.85 us at ff_hot with vdd 1.32 V and vddd 1.08 V; no wrong latch decision with the supplies apart either way; the core's inverters on vdd with vddd-level inputs drew 0.62 uA more at that crossing
+     - preamp gain 10.59 to 10.79 and start-up within 7.78 us at ff_hot with vdd 1.32 V and vddd 1.08 V; no wrong latch decision with the supplies apart either way; the core's inverters on vdd with vddd-level inputs drew 0.62 uA more at that crossing
        (preamp bench, before the latch change), not yet mended
    * - R22
      - With the core drawn, the noise command lost its schematic parts.
@@ -186,3 +192,128 @@ schematics. Open items are listed in signoff/pending.
      - See R13.
      - row hold_ff_hot
      - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes; the droop is not in the model yet (model not built)
+   * - R24
+     - The array load had the first cut's sizes and put every capacitor to ground; vrl stored the
+       latch's input common mode about 0.5 V high, and with the real load vrl took 21.5 us and vaz
+       12.8 us to settle.
+     - high
+     - bench/array_load.inc from the blocks' own sizes, each capacitor between the nodes it joins,
+       the other columns' ramp-side Cs on a copy of the ramp line; vaz driver with a 48 uA output,
+       vrl driver with a 24 uA sink and a dead-zone sink helper; the enable guard at 768 clocks, so
+       the first az lasts 776 clocks from enable.
+     - tests/test_array_load.py (sizes, counts and wiring against the netlists and
+       circuit/core_wireload.spice); startup, cmloop and every line deck with the load; row
+       bias_settle
+     - tests pass; bias_startup 6.46 to 9.66 us; phase margins 70.5 to 111.0 deg; bias_settle 0.023,
+       0.032 and 0.010 mV (tt, ss_cold, ff_hot); function 0 LSB on both lines at every corner
+   * - R25
+     - The line decks returned the ramp and the pixel while az was closed; the ramp was still 3.7 to
+       7.5 mV off when the second az fell.
+     - high
+     - A timing rule: the ramp at rest 10 clocks and the pixel at its new reset level 2 clocks before
+       az rises, both held until az falls (datasheet, Timing).
+     - bench/line.inc (tsr, tsp), used by every line deck; the column deck prints the array ramp
+       line's error when the first az falls
+     - every line deck keeps the rule; array_ramp_settle_mv 0.08 (tt), 0.20 (ss_cold), 0.15 mV (ff_hot)
+   * - R26
+     - Inputs of whole LSBs hide a crossing shift of up to 1 LSB: the hold line at ff_hot shifted
+       0.973 LSB and read -1 LSB; the drawn core's inp carried 0.5 fF more than inn.
+     - high
+     - Rows on the shift itself; the core redrawn so that each pair's nets balance; the hold
+       leakage cut at its causes: the latch tail catch (XMC), Cst 900 fF, Cs 3 pF (doc/failures.md,
+       with the device table and the three attempts).
+     - measure/hold.py (tests/test_hold.py: known shift, both signs, garbled input); rows
+       transfer_shift (450 mV, every corner) and hold_shift_ff_hot
+     - transfer_shift -0.043, -0.042, -0.031 LSB; hold_shift_ff_hot 0.312 LSB, hold_ff_hot 0 LSB
+   * - R27
+     - Latch stage 2 lost its state in every reset with vddd 0.24 V above vdd: dec moved in all 120
+       clock-high phases.
+     - high
+     - Clocked cut devices (XM12, XM13 on ck2) open both set branches while clk is high, and keepers
+       (on ck1) make stage 2 a whole latch in reset.
+     - latch deck prints dec_moves; rows latch_hold_supplies_apart and latch_hold_supplies_apart_low
+     - 0 at ff_hot (vdd 1.32 V, vddd 1.08 V) and at ss_cold (vdd 1.08 V, vddd 1.32 V), on the
+       schematic latch; no wrong decision in either case. The line and decision decks run the
+       extracted latch with equal supplies only
+   * - R28
+     - The disturbance row carries one column, while a row of the image decides together.
+     - medium
+     - No row (the specification's row is the bench's); the datasheet is to report the array
+       estimate from the decision deck with and without crossings.
+     - decision deck pair at tt
+     - open: the pair has not run on this core; the review's run gave 0.04 uV for the part that
+       follows the decisions. Listed in signoff/pending
+   * - R29
+     - Operating points that did not converge: seed 5 of the mismatch transfer stopped at ss_cold,
+       and one run reached its operating point only by the transient fallback.
+     - high
+     - The seed-5 stop traced to the array load's clamped B-sources, which are now linear; the clock
+       starts high so the operating point holds the latch in reset; nodesets point the bias at its
+       enabled state (doc/failures.md).
+     - row transfer_mismatch at ss_cold; the whole run's notes
+     - all 5 seeds at ss_cold read 0 LSB; the clean-clone run printed no transient-fallback note
+   * - R30
+     - CI did not fit a 2-core machine: 282 core-minutes.
+     - high
+     - Decks that judge no start-up start from the bias's operating point with a 16-clock guard;
+       the vcm step transient in a deck of its own, outside the rows; a virtual environment.
+     - .ci/run prints its core-minutes and wall time
+     - 169.5 core-minutes, 1547 s on 8 cores (about 90 minutes on 2 cores); the model, its commands
+       and the flow are not built yet and will add to it
+   * - R31
+     - .ci/run installed into the system Python, which Debian refuses (PEP 668).
+     - medium
+     - A virtual environment under build/, first on PATH for every later step.
+     - .ci/run from a clean clone with an empty HOME
+     - the clean-clone run installs and passes
+   * - R32
+     - The first round took the Cs ratio as the crossing's gain error; what enters fully is each
+       gate node's own capacitance.
+     - medium
+     - Cs kept large for the hold and the frozen noise; the gate nodes balanced in the layout (R26).
+     - the extraction's inp and inn; row transfer_shift
+     - inp 9.145 fF, inn 9.154 fF; transfer_shift within 0.043 LSB at every corner
+   * - R33
+     - Documents that disagreed with the netlists: latch.spice's "1/16", the vcm zero resistor, the
+       bias's tail unit, the array load.
+     - low
+     - Each text corrected against its netlist or a run: the latch comment; the vcm zero resistor
+       (about 31 kOhm) in doc/failures.md; the bias unit (1.45 uA at tt, from a DC operating point
+       of the schematic bias), with the preamp's regulated tail named as no bias unit; the array
+       load's wiring from the redrawn core's extraction, and the capacitor totals in the bias,
+       cmloop and line comments for 3 pF and 900 fF.
+     - read against the netlists; tests/test_array_load.py
+     - the texts named here were read and changed; the architecture's plan still gives the 256-clock
+       guard that the product raised to 768 (datasheet, Timing)
+   * - R34
+     - The array's ramp-side load on the bench's own ramp line would break the rows defined on
+       that line (delay, disturbance, model agreement).
+     - high
+     - The other columns' ramp-side Cs hang on a copy of the ramp line, fed by the same generator.
+     - bench/array_load.inc (rcopy); the decision deck
+     - ramp_disturbance 12.49 to 12.67 uV; decision_delay worst 356.8 ns (ss_cold)
+   * - R35
+     - The counter reaches 62 of the 64 correction values.
+     - high
+     - To be built with the logic bench around the model: the trip taken at the phase's end edge, or
+       cal held past the ramp's 64 steps, with cases at both ends and one step beyond each.
+     - logic bench (not built)
+     - open: listed in signoff/pending
+   * - R36
+     - A planted Cs slip of a few percent cannot fail the model's transfer row.
+     - medium
+     - The model's planted fault to move the crossing by at least 1.75 LSB at every phase.
+     - fault on the model (not built)
+     - open: listed in signoff/pending
+   * - R37
+     - The CI budget did not close (about 270 core-minutes planned against 200).
+     - high
+     - See R30; the mismatch transfer's move onto the model comes with the model.
+     - .ci/run's printed core time
+     - 169.5 core-minutes without the model and the flow
+   * - R38
+     - One nominal reference phase makes every seed round alike in the planned fpn command.
+     - medium
+     - Each sample its own phase and droop rates (bench/droop.sp prints the rates).
+     - fpn command (not built)
+     - open: listed in signoff/pending

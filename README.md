@@ -1,7 +1,7 @@
 # Groundquiet
 
 Groundquiet is one column of a column-parallel 10-bit single-slope ADC for a CMOS image sensor, on
-IHP SG13G2 at 1.2 V. The pixel level arrives AC-coupled on two 2 pF sampling capacitors and is
+IHP SG13G2 at 1.2 V. The pixel level arrives AC-coupled on two 3 pF sampling capacitors and is
 compared with a shared ramp that falls 500 uV per 50 ns clock. An NMOS preamp with output-storage
 auto-zero and a two-stage latch, whose first stage draws constant current, make the decision. A
 SystemVerilog counter measures the latch's residual offset plus the comparator's delay in a 64-step
@@ -24,49 +24,54 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 
 | block | file | content |
 |---|---|---|
-| sampler | circuit/sampler.spice | two 2 pF cap_cmim, narrow PMOS auto-zero switches to vaz, gate driver on vdd |
+| sampler | circuit/sampler.spice | two 3 pF cap_cmim, narrow PMOS auto-zero switches to vaz, gate driver on vdd |
 | preamp | circuit/preamp.spice | cascoded 8u/0.5u NMOS pair in weak inversion, tail regulated from a replica, PMOS current-source loads, triode devices to vcm, 150 fF noise capacitors on the outputs, output clamp |
-| azstore | circuit/azstore.spice | two 450 fF storage capacitors, narrow PMOS switches to vrl, driver on vdd |
-| latch | circuit/latch.spice | stage 1 on vdd at a constant 3 uA with reset and 20 fF on each node, set-reset stage 2 on vddd |
-| bias | circuit/bias.spice | en level shifter, constant-gm core on a kit resistor, start-up, vcm, vaz and vrl drivers |
+| azstore | circuit/azstore.spice | two 900 fF storage capacitors, narrow PMOS switches to vrl, driver on vdd |
+| latch | circuit/latch.spice | stage 1 on vdd at a constant 3 uA with reset, a tail catch at vrl and 20 fF on each node; set-reset stage 2 on vddd, its set branches cut and its keepers on while clk is high |
+| bias | circuit/bias.spice | en level shifter, constant-gm core on a kit resistor, start-up, vcm, vaz and vrl drivers sized for the array's loads (vrl with a sink helper) |
 | core, column | circuit/core.spice, circuit/column.spice | preamp + azstore + latch (the drawn cell); sampler + core |
 | core layout | layout/core.tcl | Magic script from the kit's device generators: common-centroid preamp pair, mirrored latch, matched loads |
-| counter | rtl/counter.sv | en synchroniser and 256-clock guard, az delayed 8 clocks into azo, down/up count, arm-then-stop, range_err, clamp |
+| counter | rtl/counter.sv | en synchroniser and 768-clock guard, az delayed 8 clocks into azo, down/up count, arm-then-stop, range_err, clamp |
 
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` named in doc/datasheet.md, with the core
 (preamp, storage capacitors, latch) extracted from its drawn layout and the sampler and bias as
-schematics; the noise estimate runs on the schematic. Every row is met at every corner it names, but for one mismatch seed of row transfer_mismatch at ss_cold whose run stopped;
-signoff/pending lists it, and what is not built yet.
+schematics; the noise estimate and the latch deck run on the schematic. Every locked and project row
+is met at every corner it names. The stretch row on the analog supply current's variation misses its
+10% aim at ss_cold; signoff/pending lists it, and what is not built yet.
 
 | figure | limit | worst corner | tt | bench |
 |---|---|---|---|---|
 | column code error, 450 then 50 mV, from enable | within 1.5 LSB | 0 LSB at every corner | 0, 0 LSB | column |
 | the same with a stale high decision at each cal (R2) | within 1.5 LSB | | 0, 0 LSB | column_stale |
 | transfer error at 50, 250, 450 mV | within 1.5 LSB | 0 LSB at every corner | 0, 0, 0 LSB | transfer |
-| transfer error at 450 mV over 5 mismatch seeds a corner (C1) | within 1.5 LSB | -1 LSB (tt, ff_hot); seed 5 at ss_cold stopped, listed in pending | -1 to 0 LSB | transfer |
-| one 450 mV line with its whole-length signal ramp (R13) | within 1.5 LSB | -1 LSB (ff_hot only) | | hold |
+| crossing shift between the conversions, 450 mV line (R26) | within 0.5 LSB | -0.043 LSB (tt) | -0.043 LSB | transfer |
+| transfer error at 450 mV over 5 mismatch seeds a corner (C1) | within 1.5 LSB | 0 LSB in all 15 runs | 0 LSB | transfer |
+| one 450 mV line with its whole-length signal ramp (R13): code error, crossing shift | within 1.5 LSB; within 0.5 LSB | 0 LSB; 0.312 LSB (ff_hot only) | | hold |
+| vaz and vrl settling when the first az and azo fall, array as built (R24) | 1 mV | 0.032 mV (ss_cold) | 0.023 mV | column |
 | en dropped within a line: that line's valid, the next line's error (R15) | 0; within 1.5 LSB | | 0; 0 LSB | column_enable |
-| preamp gain at both ends of the input range | 8 to 20 | 10.58 (ff_hot) to 14.05 (ss_cold) | 12.14, 12.29 | preamp, core_dc |
-| the same with vdd 1.32 V and vddd 1.08 V (R21) | 8 to 20 | 10.58 (ff_hot) | | preamp |
-| decision delay, worst of 8 crossings | 500 ns | 313 ns (ss_cold) | 275.5 ns, mean 253.6 ns | decision |
-| residual offset, mean -/+ 3 sigma of 30 seeds | 5 mV | -2.00 to 2.21 mV (ff_hot) | -1.98 to 2.10 mV | offset |
-| ramp-line disturbance | 100 uV | 20.2 uV (ff_hot) | 19.9 uV | decision |
-| column power, preamp and latch, both supplies | 10 uW at tt | | 8.08 uW | decision |
-| analog supply current variation across a decision | aim 10% | 7.84% (ss_cold) | 4.89% | decision |
-| input-referred noise estimate: corrected code, one comparison | 200 uVrms at tt | | 138.5, 128.9 uVrms | noise |
-| phase margin, seven loops (vcm, vaz and vrl at both loads, preamp tail) | 45 deg | 69.2 deg (tt) | 69.2 deg | cmloop |
-| bias start-up, after enable and after a supply ramp | 10 us | 6.85 us (ff_hot) | 6.17 us | startup |
-| latch with the supplies apart, wrong decisions | 0 | 0 | | latch |
+| preamp gain at both ends of the input range | 8 to 20 | 10.59 (ff_hot) to 14.05 (ss_cold) | 12.14, 12.29 | preamp, core_dc |
+| the same with vdd 1.32 V and vddd 1.08 V (R21) | 8 to 20 | 10.59 (ff_hot) | | preamp |
+| decision delay, worst of 8 crossings | 500 ns | 356.8 ns (ss_cold) | 300.5 ns, mean 278.6 ns | decision |
+| residual offset, mean -/+ 3 sigma of 30 seeds | 5 mV | -1.73 to 2.35 mV (ff_hot) | -1.67 to 2.18 mV | offset |
+| ramp-line disturbance | 100 uV | 12.67 uV (ff_hot) | 12.55 uV | decision |
+| column power, preamp and latch, both supplies | 10 uW at tt | | 9.395 uW | decision |
+| analog supply current variation across a decision | aim 10% | 10.57% (ss_cold), missed | 6.02% | decision |
+| input-referred noise estimate: corrected code, one comparison | 200 uVrms at tt | | 131.3, 116.8 uVrms | noise |
+| phase margin, four loops at two loads each (vcm, vaz, vrl, preamp tail) | 45 deg | 70.5 deg (ff_hot) | 72.6 deg | cmloop |
+| bias start-up, after enable and after a supply ramp | 10 us | 9.66 us (ss_cold) | 8.44 us | startup |
+| the same with vdd 1.32 V and vddd 1.08 V (R21) | 10 us | 7.78 us (ff_hot) | | startup |
+| latch with the supplies apart: wrong decisions; dec moving while clk is high (R27) | 0; 0 | 0; 0 | | latch |
 | counter reset test, unknown outputs | 0 | | 0 | reset |
-| drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.58 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
-| drawn core area | reported | 19,375 um2 | | core.toml |
+| drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.59 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
+| drawn core area | reported | 20,785 um2 | | core.toml |
 
 Offsets are before digital correction; code and transfer errors are after it. The crossings of the
 specification's ranges (supplies apart, fast and hot at 1.08 V, passives against transistors) were
 run outside CI by `make crossings` (doc/crossings.md), and the 450 mV transfer over mismatch seeds by
-`make transfer-seeds` (doc/transfer_seeds.md, which did not finish all 30 seeds). Not built yet: the
+`make transfer-seeds` (doc/transfer_seeds.md, which did not finish all 30 seeds); both records come
+from earlier versions of the latch and the capacitors and were not run again. Not built yet: the
 real-number model with its delay agreement, fixed-pattern noise and linearity, the logic bench around
 the model, the counter's flow, and the faults that need them.
 
@@ -87,8 +92,10 @@ make transfer-seeds  # outside CI: the 450 mV transfer over 30 mismatch seeds at
 make plots layout-png  # the datasheet's plots and the layout picture (matplotlib, KLayout)
 ```
 
-`.ci/run` checks for the EDA tools, installs the Python packages (numpy, scipy, pytest), calls
-`make check`, and prints signoff/pending and its own wall time.
+`.ci/run` installs make, python3 and python3-venv where they are missing, checks for the EDA tools,
+installs the Python packages (numpy, scipy, pytest) into a virtual environment under build/, calls
+`make check`, and prints signoff/pending, its core-minutes (user plus system time of every child)
+and its wall time.
 
 ## Layout of the repository
 

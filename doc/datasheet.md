@@ -1,21 +1,22 @@
 # Groundquiet column comparator: datasheet
 
 Groundquiet compares an AC-coupled pixel level with a shared falling ramp and gives a corrected
-10-bit code. The pixel and the ramp reach the preamp's gates through two 2 pF sampling capacitors.
-The preamp (gain about 12) stores its own offset on two 450 fF capacitors at the latch inputs, and a
+10-bit code. The pixel and the ramp reach the preamp's gates through two 3 pF sampling capacitors.
+The preamp (gain about 12) stores its own offset on two 900 fF capacitors at the latch inputs, and a
 latch with a constant-current first stage decides once a clock. The counter measures what is left,
 the latch offset plus the delay, in a 64-step reference conversion and subtracts it.
 
-Every figure here comes from the clean-clone run of `.ci/run` on the commit named at the end
-(`signoff run signoff/groundquiet.toml` and `signoff run signoff/core.toml`), unless another run is
-named. In those runs the core (preamp, storage capacitors and latch) is the extraction of its drawn
-layout, with its wiring capacitance; the sampler and the bias are schematics with estimated wire
-loads. signoff's own tables label these rows "on the schematic", since part of each netlist is a
-schematic. The noise estimate alone runs wholly on the schematic (design review R22).
+Every figure here comes from the clean-clone run of `.ci/run` named at the end (`signoff run
+signoff/groundquiet.toml` and `signoff run signoff/core.toml`), unless another run is named. In
+those runs the core (preamp, storage capacitors and latch) is the extraction of its drawn layout,
+with its wiring capacitance; the sampler and the bias are schematics with estimated wire loads.
+signoff's own tables label these rows "on the schematic", since part of each netlist is a schematic.
+The noise estimate (design review R22) and the latch deck, which holds the latch's own netlist, run
+wholly on the schematic.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors), ff_hot
-(ff, 1.32 V, 100 C, best-case). Both supplies move together at the corners; their crossings are in
-doc/crossings.md.
+(ff, 1.32 V, 100 C, best-case). Both supplies move together at the corners; the project's rows with
+the supplies apart and the crossings in doc/crossings.md cover the rest of the ranges.
 
 ## Ports
 
@@ -33,8 +34,28 @@ doc/crossings.md.
 The bias (one per array) takes en at vddd level and level-shifts it to vdd itself; en low stops
 every bias current. The counter (rtl/counter.sv) takes clk, rst_n, en, az, cal, conv and dec and
 gives azo, dec_q, code[9:0], valid and range_err. code = k_sig - k_ref, clamped to 0..1023. valid
-needs a complete reference conversion since reset, an az that fell at least 256 clocks after en
-rose, and en high since.
+needs a complete reference conversion since reset, an az that fell at least 768 clocks after en
+rose (or after reset was released with en high), and en high since.
+
+## Timing
+
+One clock is 50 ns (20 MHz). The ramp steps at the rising clock edge; the latch resets while clk is
+high and decides when it falls; the counter samples dec at each rising edge. The line decks keep
+every rule below (bench/line.inc).
+
+| rule | value | reason |
+|---|---|---|
+| az high, each line | at least 20 clocks (1 us) | the gate nodes settle to vaz |
+| first az after en rises or reset is released | falls at least 768 clocks after it; the decks use 776 | with az closed the array's ramp line carries the other columns' Cs, 1.92 nF through 2 kOhm (3.8 us); at 264 clocks it was still 43 mV off (doc/failures.md) |
+| ramp at its rest level before az rises | at least 10 clocks (500 ns), held until az falls | with az open the array's ramp line has a 52 ns time constant: a full-scale return settles within 30 uV (design review R25) |
+| pixel at the new reset level before az rises | at least 2 clocks (100 ns), held until az falls | the pixel line's 10.3 ns time constant: within 30 uV |
+| azo | az delayed 8 clocks by the counter | the preamp settles before its outputs are stored |
+| ramp 32 steps above its auto-zero level | at least 8 clocks before cal and before conv rise | no stale decision is counted (R2) |
+| cal | 64 clocks | the reference conversion |
+
+The architecture's plan gives the enable guard as 256 clocks; the product's counter has 768
+(rtl/counter.sv, parameter GUARD), since the array's ramp line was measured slower than the plan
+assumed.
 
 ## Figures by corner
 
@@ -42,32 +63,38 @@ rose, and en high since.
 |---|---|---|---|---|
 | column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
 | transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| transfer error at 450 mV, 5 mismatch seeds (LSB) | within 1.5 | -1 to 0 | 0 (seeds 1 to 4; seed 5 stopped) | -1 to 0 |
-| whole-length 450 mV line, hold (LSB) | within 1.5 (project) | | | -1 |
-| preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.58 / 10.79 |
-| preamp gain flatness over the range (%) | plan 1 | 1.22 | 0.39 | 2.00 |
-| decision delay, worst / mean of 8 (ns) | 500 | 275.5 / 253.6 | 313.0 / 291.1 | 250.5 / 228.6 |
-| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -1.98 / 2.10 | -1.69 / 2.00 | -2.00 / 2.21 |
-| ramp-line disturbance (uV) | 100 | 19.9 | 19.5 | 20.2 |
-| analog supply current variation across a decision (%) | aim 10 | 4.89 | 7.84 | 2.86 |
-| column power, preamp and latch (uW) | 10 at tt | 8.08 | 5.92 | 11.31 |
-| phase margin, worst of seven loops (deg) | 45 | 69.2 | 69.7 | 69.9 |
-| bias settling after enable / after a supply ramp (us) | 10 | 5.97 / 6.17 | 6.65 / 6.14 | 6.21 / 6.85 |
+| crossing shift between the conversions, 450 mV line (LSB) | within 0.5 (project) | -0.043 | -0.042 | -0.031 |
+| transfer error at 450 mV, 5 mismatch seeds (LSB) | within 1.5 | 0 | 0 | 0 |
+| whole-length 450 mV line, hold: code error / crossing shift (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.312 |
+| vaz and vrl error when the first az and azo fall (mV) | 1 (project) | 0.023 | 0.032 | 0.010 |
+| preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.59 / 10.79 |
+| preamp gain flatness over the range (%) | plan 1 | 1.22 | 0.41 | 1.92 |
+| decision delay, worst / mean of 8 (ns) | 500 | 300.5 / 278.6 | 356.8 / 334.9 | 263.0 / 241.1 |
+| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -1.67 / 2.18 | -1.41 / 1.94 | -1.73 / 2.35 |
+| ramp-line disturbance (uV) | 100 | 12.55 | 12.49 | 12.67 |
+| analog supply current variation across a decision (%) | aim 10 | 6.02 | 10.57 | 3.18 |
+| column power, preamp and latch (uW) | 10 at tt | 9.395 | 7.070 | 12.792 |
+| phase margin, worst of four loops at two loads each (deg) | 45 | 72.6 | 73.2 | 70.5 |
+| bias settling after enable / after a supply ramp (us) | 10 | 8.44 / 6.46 | 9.66 / 7.80 | 7.78 / 7.16 |
 
 The column power at ss_cold and ff_hot comes from the same decision runs; the specification sets it at
-tt only. Offsets are input-referred before the digital correction; code and transfer errors are after
-it, quantization included. The seven loops are the vcm regulator, the vaz driver with the array's
-sampling capacitors switched on and off, the vrl driver with the storage nodes on and off, and the
-preamp's tail loop at both ends of the input range (bench cmloop). With vdd at 1.32 V and vddd at
-1.08 V at ff_hot the preamp gain is 10.58 to 10.79 and the bias settles within 6.85 us; the latch
-makes no wrong decision there, nor with vdd at 1.08 V and vddd at 1.32 V at ss_cold.
+tt only. The supply current variation misses its 10% aim at ss_cold (signoff/pending,
+doc/failures.md). Offsets are input-referred before the digital correction; code and transfer
+errors are after it, quantization included. Inputs of whole LSBs hide a crossing shift of up to one
+LSB in the code, so the transfer and hold decks also print the shift itself (design review R26). The
+loops are the vcm regulator, the vaz driver and the vrl driver, each with the array's capacitors
+switched on and off, and the preamp's tail loop at both ends of the input range (bench cmloop). With
+vdd at 1.32 V and vddd at 1.08 V at ff_hot the preamp gain is 10.59 to 10.79 and the bias settles
+within 7.78 us. The latch deck (schematic latch) makes no wrong decision, and dec does not move while
+clk is high, with vdd at 1.32 V and vddd at 1.08 V at ff_hot nor with vdd at 1.08 V and vddd at
+1.32 V at ss_cold; those cases have not run on the extracted core.
 
-The whole-length line at ff_hot reads -1 LSB (raw code 899). Its bench prints what the held nodes
-did between the two crossings, referred to the pixel: 337 uV on the gate nodes and 150 uV on the
-storage nodes. On the same line at tt, where nothing leaks, the gate-node figure is already about
-190 uV (doc/crossings.md), so most of it is a systematic shift with the input common mode, whose
-cause is not traced yet; the storage nodes' figure is their leakage through the latch input pair and
-the storage switches.
+The whole-length line at ff_hot reads 0 LSB. Its bench prints what the held nodes did between the
+two crossings, 49.9 us apart, referred to the pixel: 129.2 uV on the gate nodes, 42.9 uV on the
+storage nodes and -16.3 uV else, 155.8 uV (0.312 LSB) in all. The windowed 450 mV lines, whose
+crossings are a few us apart, read -21.5 uV (tt), almost all of it outside the held nodes.
+When the first az falls, the array's ramp line stands within 0.08 mV (tt), 0.20 mV (ss_cold) and
+0.15 mV (ff_hot) of its generator (column deck, array_ramp_settle_mv).
 
 ## Noise estimate at tt
 
@@ -76,13 +103,13 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | term | kind | uVrms at the pixel |
 |---|---|---|
-| sampling capacitors' kT/C, both sides | frozen at az release | 64.7 |
-| preamp noise held on the storage capacitors | frozen at azo release | 52.1 |
-| storage switches' kT/C over the gain | frozen at azo release | 11.5 |
-| preamp noise during conversion | each decision | 67.2 |
-| latch first stage at the decision | each decision | 71.2 |
-| corrected code: sqrt(2) times the per-decision terms | | 138.5 (limit 200) |
-| one comparison: every term once | | 128.9 (limit 200) |
+| sampling capacitors' kT/C, both sides | frozen at az release | 52.8 |
+| preamp noise held on the storage capacitors | frozen at azo release | 46.8 |
+| storage switches' kT/C over the gain | frozen at azo release | 8.0 |
+| preamp noise during conversion | each decision | 65.1 |
+| latch first stage at the decision | each decision | 66.1 |
+| corrected code: sqrt(2) times the per-decision terms | | 131.3 (limit 200) |
+| one comparison: every term once | | 116.8 (limit 200) |
 
 The frozen terms are common to the reference and the signal conversion and cancel in the code, while
 the two decisions, about 50 us apart, are independent. The bench's own sources (pixel follower and
@@ -95,27 +122,37 @@ ramp line) add 70.5 uV, reported apart.
 layout/core.tcl draws the core from the kit's device generators: the preamp pair common-centroid
 (ABBA) with dummies, the loads and triode devices in matched pairs, the storage capacitors side by
 side, and the latch placed and routed mirror-symmetrically about the core's axis, with its input pair
-in mirrored halves with dummies. Every switching net couples to both nodes of each differential pair
-within 0.1 fF. `signoff run signoff/core.toml` passes DRC and LVS; its row core_gain, the preamp gain
-through the extracted core, reads 12.14 to 12.29 at tt, 14.00 to 14.05 at ss_cold and 10.58 to 10.79
-at ff_hot. The core's bounding box is 19,375 um2. The sampling capacitors (2 x 2 pF, about 1330 um2
-each) and the bias are not drawn.
+in mirrored halves with dummies. The reset gate rstb, which switches every clock on vdd, runs on the
+axis itself; the other clock nets run as mirrored pairs of trunks. Every switching net couples to
+both nodes of each differential pair within 0.1 fF. The pairs' own nets carry, in the extraction,
+inp 9.145 and inn 9.154 fF, outp 70.314 and outn 70.334 fF, lp and ln 14.306 fF each, and the latch's
+stage-1 nodes 17.235 and 17.237 fF; ck1 31.9 fF, ck2 29.4 fF and rstb 8.9 fF.
+`signoff run signoff/core.toml` passes DRC and LVS, and catches the planted crossed pair half; its
+row core_gain, the preamp gain through the extracted core, reads 12.14 to 12.29 at tt, 14.00 to
+14.05 at ss_cold and 10.59 to 10.79 at ff_hot. The core's bounding box is 20,785 um2. The sampling
+capacitors (2 x 3 pF, about 2000 um2 each) and the bias are not drawn.
 
 ## Plots
 
 ![A 450 mV line at tt](column_line.png)
 
-The reference conversion trips near 16.4 us and the windowed signal conversion near 22.1 us; the
-counter's raw result is 16 and the code 900 (doc/plots.py, from the column run at tt of the run named
-below, extracted core).
+The first az after enable lasts 776 clocks, so azo falls near 39.6 us; the reference conversion trips
+near 42.0 us and the windowed signal conversion near 47.7 us; the counter's raw result is 16 and the
+code 900 (doc/plots.py, from the column run at tt of the run named below, extracted core).
 
 ![Decision delay over one clock period](decision_delay.png)
 
 ## Source of the figures
 
-Two clean-clone runs of `.ci/run` on 8 cores gave these figures. The run of commit 061f57b took
-about 50 minutes and ended SIGNOFF ERROR on one item only: seed 5 of row transfer_mismatch at ss_cold
-stopped with "Timestep too small" before its line began, and that item is listed in signoff/pending
-since. Every other figure of that run equals the run before it, of commit edaa405 (2434 s, exit 0,
-SIGNOFF OPEN), in which the mismatch row ran at tt only. The hold, noise and mismatch figures above
-are from 061f57b; the core's figures from `signoff run signoff/core.toml` in the same runs.
+Two clean-clone runs of `.ci/run` on 8 cores gave these figures, with the core redrawn so that the
+reset gate runs on the axis. The run of commit 60c2024 (1603 s, 179.9 core-minutes, SIGNOFF OPEN)
+gave every figure above but the array load's; the run of commit d68365b (1547 s, 169.5
+core-minutes), with the array load's wiring taken from the redrawn core's extraction and the latch's
+tail catch added to it, gave the same figures to the third digit, which are the ones printed here.
+That second run ended SIGNOFF FAIL on one item: signoff took bias_settle's 0.0315 mV at ss_cold for
+a figure without its unit's prefix; the column bench now lists bias_settle_mv as printed in mV. Its
+column_enable deck held the second line's az 274 clocks after en returned, inside the product's
+768-clock guard; the deck now holds it 776 clocks, and that run (`signoff sim ... column_enable
+--corner tt`, extracted core) read the dropped line not valid and the next line 0 LSB. The core's
+figures come from `signoff run signoff/core.toml` in the same runs. The plots come from the run of
+d68365b.

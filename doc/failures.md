@@ -515,3 +515,36 @@ Fix (first attempt): rstb takes the axis, a slot no other trunk uses, as a singl
 own mirror image; its pins lie near the axis in both rows that it reaches. rstb 8.9 fF, the pairs'
 balance unchanged (lp/ln 14.306/14.306 fF, xn/xp 17.235/17.237 fF). Decision deck at tt on the
 redrawn core: column_uw = 9.397, avdd variation 5.98 %, worst delay 300.5 ns.
+Side effects, seen in the clean-clone run of the redrawn core against runs of the core before it
+(signoff sim hold --corner ff_hot on commit 1b87dfe): the whole-length hold line at ff_hot moved its
+storage-node figure from 18.6 to 42.9 uV (gate nodes 129.1 and 129.2 uV), so hold_shift_ff_hot went
+from 0.261 to 0.312 LSB, still within 0.5. The extraction shows no new asymmetry on lp and ln (their
+coupling to rstb fell from 0.042 to 0.001 fF each, equal on both); the cause is not traced. The
+stretch row supply_current_variation at ss_cold went from 9.36 to 10.58 %, over its 10 % aim: the
+swing of the clock-averaged vdd current at a decision stayed near 0.48 uA while its mean fell by
+the rstb charge (see the next entry).
+
+## Analog supply current variation over its aim at ss_cold
+Seen: supply_current_variation (stretch, aim 10 %) 10.58 % at ss_cold, 5.98 % at tt, 3.16 % at
+ff_hot (clean-clone run of commit 60c2024, the core with rstb on the axis). In the ss_cold decision run the vdd
+current averaged over one clock swings from 4.32 to 4.80 uA within about 110 ns before the worst
+decision; the peak comes about 10 ns before dec rises, at the decision itself (eight decisions, 5.7
+to 10.6 %).
+Cause: not traced. A likely cause, not checked by a run: a decision near the crossing resolves
+slowly, so both stage-1 nodes fall further before they split, and the next reset recharges more
+from vdd.
+Fix: none yet; listed in signoff/pending with its figure.
+
+## bias_settle read as a figure without its unit's prefix
+Seen: the clean-clone run of commit d68365b failed row bias_settle at ss_cold with 0.0315 mV: signoff
+judged a figure about 30 times under its limit as one printed without its prefix. The run before
+(60c2024) had 0.0326 mV there and passed.
+Cause: the figure is right and in mV; the bias lines settle to some tens of uV.
+Fix: the column bench lists bias_settle_mv under as_printed.
+
+## The enable-recovery line broke the product's guard
+Seen: reading the column_enable deck after the guard went to 768 clocks: its second line's az fell
+274 clocks after en returned. The deck's counter has the 16-clock guard, so it read valid, while the
+product's counter would not give that line a valid code.
+Fix: the second az lasts 722 clocks, so it falls 776 clocks after en returns. signoff sim
+column_enable --corner tt (extracted core): the dropped line not valid, the next line 0 LSB.
