@@ -17,8 +17,9 @@
 * and the pixel at its next reset level tsp clocks, before az rises; both stay until az falls.
 * With az closed the array's ramp-side Cs (1.92 nF) hang on the ramp line through 2 kOhm (3.8 us),
 * so the ramp must not move under az. With az open the array's ramp line carries each Cs in series
-* with its gate node, about 21 pF, with its 5 pF wiring 52 ns on 2 kOhm: tsr = 10 clocks (500 ns)
-* is 9.6 of them, so a full-scale 0.47 V return settles within 30 uV (0.06 LSB). The pixel line
+* with its gate node (about 20 fF: 9.1 fF of the core's wiring, 4 fF of the column's, 7 fF of the
+* pair's gates), 12.8 pF, and with its 5 pF wiring 36 ns on 2 kOhm: tsr = 10 clocks (500 ns) is 14
+* of them, so a full-scale 0.47 V return settles within 1 uV. The pixel line
 * (10 kOhm on 1 pF and its Cs's series share, 10.3 ns): tsp = 2 clocks is 9.7 of them, 30 uV.
 * The ramp returns over 2 clocks from s1+nw+2.5, after its last step; the pixel over 1 clock.
 .param tsr=10 tsp=2

@@ -51,8 +51,10 @@ schematics. Open items are listed in signoff/pending.
        correction by construction.
      - medium
      - Separate a_p and a_n; A, tau and vos at both ends of the common-mode range, per corner and seed.
-     - model test with a known a_p/a_n mismatch
-     - open: the model is not built yet
+     - tests/test_model.py: a known a_p/a_n mismatch at 450.1 mV moves the trip from step 901 to 904,
+       and swapped to 897
+     - the model (model/comparator.sv) carries each term apart; its droop rates are written as 0
+       (the short hold runs are not built), and linearity and fpn on it are not built
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
@@ -89,7 +91,8 @@ schematics. Open items are listed in signoff/pending.
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay worst 356.8 ns (ss_cold); the agreement is open (model not built)
+     - decision_delay worst 356.8 ns (ss_cold); model_delay_agreement: see the datasheet (model
+       command)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -238,11 +241,14 @@ schematics. Open items are listed in signoff/pending.
    * - R28
      - The disturbance row carries one column, while a row of the image decides together.
      - medium
-     - No row (the specification's row is the bench's); the datasheet is to report the array
-       estimate from the decision deck with and without crossings.
-     - decision deck pair at tt
-     - open: the pair has not run on this core; the review's run gave 0.04 uV for the part that
-       follows the decisions. Listed in signoff/pending
+     - No row (the specification's row is the bench's); the datasheet reports the array estimate
+       from the decision deck with and without crossings (bench/decision_still.sp, the pixel stepped
+       20 mV up after azo).
+     - make kick-pair (measure/kick_pair.py, tests/test_kick_pair.py), at tt on the extracted core
+     - 0.698 uV on the bench's line within 5 clocks before to 10 after each crossing (0.865 uV
+       over the whole window, at the deck's 12 mV jumps); 125.7 uV for 640 columns deciding in one
+       clock on the array's 17.84 pF line, an upper bound that exceeds the bench row's 100 uV.
+       The review's 0.04 uV was not reproduced
    * - R29
      - Operating points that did not converge: seed 5 of the mismatch transfer stopped at ss_cold,
        and one run reached its operating point only by the transient fallback.
@@ -295,10 +301,11 @@ schematics. Open items are listed in signoff/pending.
    * - R35
      - The counter reaches 62 of the 64 correction values.
      - high
-     - To be built with the logic bench around the model: the trip taken at the phase's end edge, or
-       cal held past the ramp's 64 steps, with cases at both ends and one step beyond each.
-     - logic bench (not built)
-     - open: listed in signoff/pending
+     - The end edge takes the trip that the phase's last sample shows, and the start edge arms on
+       the sample before the phase, on the ramp's start level; the stale-decision rule of R2 holds.
+     - tb/counter_tb.sv cases at -32 and +31 LSB and one step beyond each, in cal and in conv (make
+       logic-bench); the logic bench around the model is to repeat them (not built)
+     - 0 failures of 180 checks; the earlier RTL failed 29 of them; fault guard_short caught
    * - R36
      - A planted Cs slip of a few percent cannot fail the model's transfer row.
      - medium

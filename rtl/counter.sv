@@ -86,9 +86,21 @@ module counter #(
     assign start     = cal_rise | (conv & ~conv_q);
     assign phase_end = (~cal & cal_q) | (~conv & conv_q);
 
-    // phase state: run (start seen), armed (dec_q seen low), done (stopped)
-    logic run, armed, done, trip;
-    assign trip = armed & dec_q;
+    // phase state: run (start seen), armed (dec_q seen low), done (stopped inside the phase)
+    // The correction range is -32 to +31 LSB: a reference crossing at step 0 to step 63 of cal
+    // (step 32 at zero offset plus delay), each with its own count. Two edges reach its ends:
+    // - The start edge arms on a low dec_q: the sample just before the phase. The ramp stands at
+    //   the phase's start level at least 8 clocks before cal and conv (R2), so that sample is a
+    //   decision on the start level, not a stale one; without it a decision that reads high from
+    //   the phase's first sample on (a crossing at step 0, -32 LSB) could never arm. A high sample
+    //   there arms nothing, so a stale high still has to fall before the phase can stop (R2).
+    // - The end edge, the first with cal (or conv) low, takes the trip that the phase's last
+    //   sample shows (a crossing at step 63, +31 LSB). It counts no clock, as a trip inside the
+    //   phase does not, so the count is the same k. A crossing at step 64 reaches dec_q only at
+    //   the end edge: untripped, range_err.
+    logic run, armed, done, trip, stopped;
+    assign trip    = armed & dec_q;
+    assign stopped = done | trip;       // read at the end edge only
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -97,7 +109,7 @@ module counter #(
             done  <= 1'b0;
         end else if (start) begin
             run   <= 1'b1;
-            armed <= 1'b0;      // dec_q here was sampled before the phase
+            armed <= ~dec_q;    // the sample before the phase, on the ramp's start level
             done  <= 1'b0;
         end else if (phase_end) begin
             run   <= 1'b0;
@@ -108,7 +120,8 @@ module counter #(
 
     // 12-bit signed up/down counter
     // cal counts down from 0, conv up from the held -k_ref (cal and conv never overlap).
-    // Every clock of a phase counts, from its first edge until the edge that sees the trip.
+    // Every clock of a phase counts, from its first edge until the edge that sees the trip; the
+    // end edge is outside the phase and counts nothing.
     // The count holds beyond +-1024 instead of wrapping; the clamp below covers both ends.
     logic signed [11:0] cnt;
     logic               count, hold;
@@ -125,9 +138,10 @@ module counter #(
 
     // result flags
     // ref_ok: the held count is a complete -k_ref; each phase end rewrites it, so a conv uses it up.
+    // A phase fails if its end edge finds it neither stopped nor tripping.
     // en low clears ref_ok and valid.
     logic ref_ok, fail;
-    assign fail = run & phase_end & ~done;
+    assign fail = run & phase_end & ~stopped;
 
     always_ff @(posedge clk or negedge en_s)
         if (!en_s) begin
@@ -135,7 +149,7 @@ module counter #(
             valid  <= 1'b0;
         end else begin
             if (run & phase_end)
-                ref_ok <= cal_q & done;
+                ref_ok <= cal_q & stopped;
 
             if (run & phase_end & conv_q)
                 valid <= ref_ok & settled;

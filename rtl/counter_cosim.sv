@@ -4,9 +4,10 @@
 // d_cosim lists a vector's nodes from the most significant bit down:
 //   inputs  [clk rst_n en az cal conv dec]
 //   outputs [azo dec_q code9 .. code0 valid range_err]
-// GUARD is the counter's enable guard in clocks (256 in the product)
+// GUARD is the counter's enable guard in clocks: 768 in the product, as in rtl/counter.sv; the
+// Makefile builds a short-guard copy with -P for decks that start the bias from its operating point
 module counter_cosim #(
-    parameter int GUARD = 256
+    parameter int GUARD = 768
 ) (
     input  wire [6:0]  in,
     output wire [13:0] out

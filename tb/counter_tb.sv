@@ -218,11 +218,13 @@ module counter_tb;
         line(12, 400, 10, 0, 1'b1, 1'b0);
         expect_result("long stale at cal", 388, 1, 0);
 
-        // the sample before cal is no arming: low there, high from the first sample on
+        // the sample before a phase arms it (R35): low there, high from the first sample on is a
+        // crossing at step 0 (k = 1); the ramp stands at the start level before each phase (R2)
         line(0, 500);
-        expect_result("cal high from its start", 0, 0, 1);
+        expect_result("cal high from its start", 500, 1, 0);
         line(37, 0);
-        expect_result("conv high from its start", 1023, 1, 1);
+        expect_result("conv high from its start", 0, 1, 0);
+        check("conv high from its start: count", dut.cnt, 1 - 38);
 
         // reference never trips: low throughout
         line(-1, 500);
@@ -254,6 +256,47 @@ module counter_tb;
         expect_result("clamp 1024", 1023, 1, 0);
         line(1, 1080);
         expect_result("clamp high", 1023, 1, 0);
+
+        // ---- ends of the correction range, -32 to +31 LSB (R35) ----
+        // offset plus delay v puts the reference crossing at step 32 + v of cal, k_ref = 33 + v
+        line(0, 900);
+        expect_result("-32 LSB: reference crossing at step 0", 900, 1, 0);
+        check("-32 LSB: held -k_ref", held, -1);
+        line(63, 963);
+        expect_result("+31 LSB: reference crossing at step 63", 900, 1, 0);
+        check("+31 LSB: held -k_ref", held, -64);
+        // one step beyond each: high at the sample before cal already, and a crossing at step 64
+        line(0, 900, 0, 0, 1'b1, 1'b0);
+        expect_result("-33 LSB: cal high from before its start", 0, 0, 1);
+        line(64, 964);
+        expect_result("+32 LSB: reference crossing at step 64", 0, 0, 1);
+        // the top end after a stale high at the start of cal: it must fall first (R2)
+        line(63, 963, 10, 0, 1'b1, 1'b0);
+        expect_result("+31 LSB after a stale high at cal", 900, 1, 0);
+        // both conversions at the ends, no input: code 0 by the counts, not by the clamp
+        line(0, 0);
+        expect_result("-32 LSB, no input", 0, 1, 0);
+        check("-32 LSB, no input: count", dut.cnt, 0);
+        line(63, 63);
+        expect_result("+31 LSB, no input", 0, 1, 0);
+        check("+31 LSB, no input: count", dut.cnt, 0);
+
+        // the signal conversion's own ends: its first step, its last, and one beyond each
+        // (a conv of 538 clocks keeps the code below the clamp: last step 537)
+        line(37, 537, 0, 0, 1'b0, 1'b0, 538);
+        expect_result("signal crossing at the last step", 500, 1, 0);
+        line(37, 538, 0, 0, 1'b0, 1'b0, 538);
+        expect_result("signal crossing one step past the end", 500, 1, 1);
+        line(63, 1087);
+        expect_result("signal crossing at step 1087 of a whole conv", 1023, 1, 0);
+        check("signal crossing at step 1087: count", dut.cnt, 1088 - 64);
+        line(63, 1088);
+        expect_result("signal crossing at step 1088 of a whole conv", 1023, 1, 1);
+        line(0, 0, 0, 0, 1'b0, 1'b1, 538);
+        expect_result("conv high from before its start", 537, 1, 1);
+        line(5, 0);
+        expect_result("signal crossing at step 0", 0, 1, 0);
+        check("signal crossing at step 0: count", dut.cnt, 1 - 6);
 
         // reset mid-line, in cal: no valid until a fresh complete reference conversion
         line(37, 937);

@@ -66,6 +66,8 @@ is met at every corner it names. The stretch row on the analog supply current's 
 | counter reset test, unknown outputs | 0 | | 0 | reset |
 | drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.59 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
 | drawn core area | reported | 20,785 um2 | | core.toml |
+| counter through the stock OpenROAD flow: route violations; slack slow, fast | 0; at least 0 ns | 0; 0.271, 0.115 ns | | flow |
+| counter area, power at 20 MHz (typical) | reported | 4447 um2, 68.9 uW | | flow |
 
 Offsets are before digital correction; code and transfer errors are after it. The crossings of the
 specification's ranges (supplies apart, fast and hot at 1.08 V, passives against transistors) were
@@ -73,7 +75,7 @@ run outside CI by `make crossings` (doc/crossings.md), and the 450 mV transfer o
 `make transfer-seeds` (doc/transfer_seeds.md, which did not finish all 30 seeds); both records come
 from earlier versions of the latch and the capacitors and were not run again. Not built yet: the
 real-number model with its delay agreement, fixed-pattern noise and linearity, the logic bench around
-the model, the counter's flow, and the faults that need them.
+the model, and the fault that needs the model.
 
 ## Use
 

@@ -47,7 +47,7 @@ every rule below (bench/line.inc).
 |---|---|---|
 | az high, each line | at least 20 clocks (1 us) | the gate nodes settle to vaz |
 | first az after en rises or reset is released | falls at least 768 clocks after it; the decks use 776 | with az closed the array's ramp line carries the other columns' Cs, 1.92 nF through 2 kOhm (3.8 us); at 264 clocks it was still 43 mV off (doc/failures.md) |
-| ramp at its rest level before az rises | at least 10 clocks (500 ns), held until az falls | with az open the array's ramp line has a 52 ns time constant: a full-scale return settles within 30 uV (design review R25) |
+| ramp at its rest level before az rises | at least 10 clocks (500 ns), held until az falls | with az open the array's ramp line has a 36 ns time constant (17.8 pF on 2 kOhm): a full-scale return settles within 1 uV (design review R25) |
 | pixel at the new reset level before az rises | at least 2 clocks (100 ns), held until az falls | the pixel line's 10.3 ns time constant: within 30 uV |
 | azo | az delayed 8 clocks by the counter | the preamp settles before its outputs are stored |
 | ramp 32 steps above its auto-zero level | at least 8 clocks before cal and before conv rise | no stale decision is counted (R2) |
@@ -96,6 +96,20 @@ crossings are a few us apart, read -21.5 uV (tt), almost all of it outside the h
 When the first az falls, the array's ramp line stands within 0.08 mV (tt), 0.20 mV (ss_cold) and
 0.15 mV (ff_hot) of its generator (column deck, array_ramp_settle_mv).
 
+## Ramp disturbance in the array (estimate)
+
+The row ramp_disturbance holds one column on the bench's 5 pF line (12.55 uV at tt, most of it the
+column's linear loading of the deck's 12 mV jumps between windows). The part that follows the
+decisions comes from the decision deck run with and without crossings (bench/decision_still.sp
+steps the pixel 20 mV up after azo, so no window crosses; `make kick-pair`, tt, extracted core):
+0.698 uV peak within 5 clocks before to 10 clocks after each crossing. In the array that part adds
+up over the columns that decide together. Scaled by 640 columns and by the lines' capacitances
+(the bench's 5.02 pF against the array's 17.84 pF: 640 ramp-side Cs in series with gate nodes of
+about 20.2 fF, and 5 pF of wiring) it gives 125.7 uV if every column decided in the same clock.
+That is an upper bound above the bench row's 100 uV: the columns' residual offsets (sigma about
+0.64 mV at tt) spread their reference crossings over several clocks, and the kick drains through
+the line's 2 kOhm between clocks; no run of a spread array was made.
+
 ## Noise estimate at tt
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the estimate adds
@@ -131,6 +145,49 @@ stage-1 nodes 17.235 and 17.237 fF; ck1 31.9 fF, ck2 29.4 fF and rstb 8.9 fF.
 row core_gain, the preamp gain through the extracted core, reads 12.14 to 12.29 at tt, 14.00 to
 14.05 at ss_cold and 10.59 to 10.79 at ff_hot. The core's bounding box is 20,785 um2. The sampling
 capacitors (2 x 3 pF, about 2000 um2 each) and the bias are not drawn.
+
+## Real-number model
+
+model/comparator.sv models one column (sampler, preamp, output storage, latch) in Icarus, event by
+event; model/params.py takes its parameters from block runs of the netlists at the corner (AC for
+a_p and a_n, DC for A and vos_p, a step for tau and the storage divider, latch runs for vos_l and
+t_l, the noise decks for the noise terms). The model command runs 8 crossings over one clock
+period on the model and on the transistors' decision deck. Scratch runs of the command (`signoff
+sim` with the model bench, extracted core), before the clean-clone run named below:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean delay, model / transistors (ns) | 272.4 / 278.6 | 322.4 / 334.9 | 222.4 / 241.1 |
+| delay_misfit (limit 1: the difference over the larger of 15% and 50 ns) | 0.125 | 0.249 | 0.375 |
+| preamp gain A, top / bottom | 12.14 / 12.29 | 13.99 / 14.05 | 10.60 / 10.80 |
+| preamp tau, top / bottom (ns) | 154.3 / 156.4 | 188.6 / 190.3 | 128.9 / 130.8 |
+| latch vos_l (mV) / t_l (ns) | -4.18 / 16.4 | -7.22 / 18.5 | -0.98 / 14.9 |
+
+Per crossing the model equals the transistors within 0.05 ns, except where it decides one clock
+early (one crossing at tt and ss_cold, three at ff_hot): its latch threshold comes from a slow
+staircase, while the transistors' depends on how fast the input moves. The droop rates are zero in
+this cut; full conversions, linearity and fixed-pattern noise on the model are not built yet.
+
+## Counter
+
+flow/run.sh takes rtl/counter.sv through the stock OpenROAD flow on sg13g2_stdcell with a 50 ns
+clock (slow and fast Liberty corners, 5% derate), then times the routed block in one OpenSTA
+session for each corner and reports its power at the typical corner, with switching activity from
+the counter's unit bench (tb/counter_tb.sv) run at 20 MHz on the routed gates. The counter's clears
+from its own enable synchroniser are timed as recovery and removal. Figures from `signoff sim
+signoff/groundquiet.toml flow` run on the working tree with the counter as committed:
+
+| figure | limit | value |
+|---|---|---|
+| route violations after detailed routing | 0 | 0 |
+| worst setup or hold slack, slow / fast corner (ns) | at least 0 | 0.271 / 0.115 |
+| standard-cell area (um2) | reported | 4447 (306 cells, 42 flops) |
+| power at 20 MHz, typical (uW) | reported | 68.9 (flops 51.5, clock tree 14.6) |
+
+The counter's power is not part of the column power row (the specification excludes it) and is
+about seven times the column's analog power; its activity comes from the unit bench, not yet from
+the logic bench around the model. rst_n clears most flops directly, with no synchroniser, so its
+release must come from the clock, as in the benches.
 
 ## Plots
 

@@ -548,3 +548,48 @@ Seen: reading the column_enable deck after the guard went to 768 clocks: its sec
 product's counter would not give that line a valid code.
 Fix: the second az lasts 722 clocks, so it falls 776 clocks after en returns. signoff sim
 column_enable --corner tt (extracted core): the dropped line not valid, the next line 0 LSB.
+
+## The counter reached 62 of the 64 correction values (design review R35)
+Seen: tb/counter_tb.sv with cases at the range's ends: a reference crossing at step 63 (+31 LSB) read
+range_err, and one at step 0 (-32 LSB) never armed (29 failed checks on the earlier RTL).
+Cause: the trip for step 63 falls on the edge where cal has ended, where the phase-end branch took
+priority; the start edge cleared armed, so nothing before the first in-phase sample could arm.
+Fix: the end edge takes the trip shown by the last sample; the start edge arms on the sample before
+the phase, which decides on the ramp's start level (it stands there 8 clocks, R2). make logic-bench:
+failures = 0 of 180 checks.
+Also found: rtl/counter_cosim.sv set GUARD to 256 by default, so the product build that the column
+deck loads (counter_cosim.vvp) kept a 256-clock guard after the counter went to 768; its default is
+768 now. The column deck's first az falls 776 clocks after reset release, so its lines read valid
+with either build.
+
+## The flow's activity dump started the bench's own
+Seen: "VCD Error: tb/counter_tb.sv:143: Unable to open build/rtl/counter_tb.vcd for output" when the
+counter bench ran from build/flow with +vcd=FILE (first activity step of flow/run.sh).
+Cause: $test$plusargs("vcd") in the bench matches any plusarg that starts with vcd.
+Fix: the flow's top takes +activity=FILE.
+
+## Counter power from a VCD of the RTL annotated only the ports
+Seen: report_power at typical with a VCD of the RTL: 21 pins annotated, 1019 not, 69.20 uW from
+propagated default activities.
+Cause: OpenSTA's read_vcd matches VCD names to pins only, and the RTL's registers are nets in the
+routed netlist.
+Fix: the counter bench runs on the routed gates and dumps the cells' pins: 1040 annotated, none
+left, 68.92 uW (flow/run.sh, flow/sta_corner.tcl).
+
+## The model's latch delay read at a marginal decision
+Seen: the first scratch run of model/params.py at tt: the latch decision at z = 3.81 mV put dec at only
+0.47 V 24 ns after the edge; dec rose during the following reset, so the next decision already saw
+dec high and t_l read 0.04 ns.
+Cause: near its threshold the latch regenerates slowly.
+Fix: vos_l is taken at the counter's sampling instant, and t_l from a separate jump well above the
+threshold.
+
+## The model's latch jump too small at ss_cold
+Seen: the first model run at ss_cold stopped with "the latch run's jump leaves z below the threshold":
+5.7 mV against 7.2 mV, although dec rose.
+Cause: the latch's threshold depends on how fast z moves (the staircase that gives vos_l moves
+0.04 mV a clock at the ramp, the jump at once); the model does not carry that.
+Fix: the jump is 24 mV, and the check is that dec rises within one clock of the jump's decision.
+What is left: the model decides one clock early at crossing 0 at tt, crossing 7 at ss_cold and
+crossings 0, 6 and 7 at ff_hot (scratch runs of the model command); the other crossings agree within
+0.05 ns.
