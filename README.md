@@ -38,8 +38,9 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 The figures below come from the clean-clone run of `.ci/run` named in doc/datasheet.md, with the core
 (preamp, storage capacitors, latch) extracted from its drawn layout and the sampler and bias as
 schematics; the noise estimate and the latch deck run on the schematic. Every locked and project row
-is met at every corner it names. The stretch row on the analog supply current's variation misses its
-10% aim at ss_cold; signoff/pending lists it, and what is not built yet.
+is met at every corner it names, but row logic_bench, whose bench is not built yet. The stretch row on
+the analog supply current's variation misses its 10% aim at ss_cold, and the whole run took 246.8
+core-minutes against the project's 200; signoff/pending lists them, and what is not built yet.
 
 | figure | limit | worst corner | tt | bench |
 |---|---|---|---|---|
@@ -66,6 +67,7 @@ is met at every corner it names. The stretch row on the analog supply current's 
 | counter reset test, unknown outputs | 0 | | 0 | reset |
 | drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.59 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
 | drawn core area | reported | 20,785 um2 | | core.toml |
+| model against transistors, mean delay of 8 crossings: misfit over the larger of 15% and 50 ns | at most 1 | 0.375 (ff_hot) | 0.125 | model |
 | counter through the stock OpenROAD flow: route violations; slack slow, fast | 0; at least 0 ns | 0; 0.271, 0.115 ns | | flow |
 | counter area, power at 20 MHz (typical) | reported | 4447 um2, 68.9 uW | | flow |
 
@@ -74,8 +76,8 @@ specification's ranges (supplies apart, fast and hot at 1.08 V, passives against
 run outside CI by `make crossings` (doc/crossings.md), and the 450 mV transfer over mismatch seeds by
 `make transfer-seeds` (doc/transfer_seeds.md, which did not finish all 30 seeds); both records come
 from earlier versions of the latch and the capacitors and were not run again. Not built yet: the
-real-number model with its delay agreement, fixed-pattern noise and linearity, the logic bench around
-the model, and the fault that needs the model.
+full conversions, linearity and fixed-pattern noise on the real-number model, its droop rates, the
+logic bench around the model, and the fault that needs the model.
 
 ## Use
 
@@ -92,6 +94,8 @@ make check      # what CI runs: counter build, logic benches, Python tests, the 
 make crossings       # outside CI: each block's shortest bench at the crossings of the ranges
 make transfer-seeds  # outside CI: the 450 mV transfer over 30 mismatch seeds at each corner
 make plots layout-png  # the datasheet's plots and the layout picture (matplotlib, KLayout)
+make flow            # the counter through the stock OpenROAD flow (work area build/flow)
+make kick-pair       # outside CI: the array estimate of the ramp disturbance (design review R28)
 ```
 
 `.ci/run` installs make, python3 and python3-venv where they are missing, checks for the EDA tools,

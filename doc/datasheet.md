@@ -153,7 +153,8 @@ event; model/params.py takes its parameters from block runs of the netlists at t
 a_p and a_n, DC for A and vos_p, a step for tau and the storage divider, latch runs for vos_l and
 t_l, the noise decks for the noise terms). The model command runs 8 crossings over one clock
 period on the model and on the transistors' decision deck. Scratch runs of the command (`signoff
-sim` with the model bench, extracted core), before the clean-clone run named below:
+sim` with the model bench, extracted core) gave these figures, and the clean-clone run of commit
+5b135db gave the same:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -174,8 +175,8 @@ flow/run.sh takes rtl/counter.sv through the stock OpenROAD flow on sg13g2_stdce
 clock (slow and fast Liberty corners, 5% derate), then times the routed block in one OpenSTA
 session for each corner and reports its power at the typical corner, with switching activity from
 the counter's unit bench (tb/counter_tb.sv) run at 20 MHz on the routed gates. The counter's clears
-from its own enable synchroniser are timed as recovery and removal. Figures from `signoff sim
-signoff/groundquiet.toml flow` run on the working tree with the counter as committed:
+from its own enable synchroniser are timed as recovery and removal. Figures from the clean-clone
+run of commit 5b135db (the same as a `signoff sim` run of the flow bench before it):
 
 | figure | limit | value |
 |---|---|---|
@@ -213,3 +214,9 @@ column_enable deck held the second line's az 274 clocks after en returned, insid
 --corner tt`, extracted core) read the dropped line not valid and the next line 0 LSB. The core's
 figures come from `signoff run signoff/core.toml` in the same runs. The plots come from the run of
 d68365b.
+
+The clean-clone run of commit 5b135db (2411 s, 246.8 core-minutes, SIGNOFF OPEN: only row
+logic_bench open) added the counter's new correction range, the product cosim build with the
+768-clock guard, the model and flow benches and the guard fault; it gave every figure of the run of
+d68365b again, and the model's and the flow's figures above. Its core-minutes are over the
+project's 200 (signoff/pending).
