@@ -29,6 +29,7 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from measure import noise
+from measure.waves import MeasureError, read_wrdata
 
 # input range of a conversion: the gate nodes' common mode from vaz down to vaz - 0.53 V
 CM_DROP_BOT = 0.53
@@ -216,17 +217,11 @@ def parse_results(log, name):
 
 
 def read_columns(path):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by name."""
+    """Columns of a wrdata file by name, as measure.waves reads them, with this module's error."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ParamError(f"{path}: {error}") from error
-    if not header or rows.size == 0 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
-        raise ParamError(f"{path}: unreadable data")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header]
-    return dict(zip(names, rows.T))
+        return read_wrdata(path)
+    except MeasureError as error:
+        raise ParamError(str(error)) from error
 
 
 def first_order_fit(time, value, t0):

@@ -593,3 +593,11 @@ Fix: the jump is 24 mV, and the check is that dec rises within one clock of the 
 What is left: the model decides one clock early at crossing 0 at tt, crossing 7 at ss_cold and
 crossings 0, 6 and 7 at ff_hot (scratch runs of the model command); the other crossings agree within
 0.05 ns.
+
+## CI over its core-minute budget with the model and flow benches
+Seen: the clean-clone run of commit 5b135db took 246.8 core-minutes and 2411 s on 8 cores, against
+the project's 200 (175.5 core-minutes and 1825 s for commit 04e3d58 before it).
+Cause: partly the new benches (the model command, about 6.5 core-minutes a corner, reruns the
+decision deck; the flow about 2.5); the rest not traced: every deck of that run took 20 to 50 %
+longer than in the run before (column at tt 916 s against 614 s), with the same figures.
+Fix: none yet; listed in signoff/pending (ci_core_minutes).
