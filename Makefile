@@ -9,7 +9,7 @@ COUNTER_RTL := rtl/counter.sv
 # enable guard of the counter built for benches that start the bias from its operating point
 SHORT_GUARD := 16
 
-.PHONY: all rtl column logic logic-bench logic-reset logic-cosim test check clean plots
+.PHONY: all rtl column logic logic-bench logic-reset logic-cosim logic-model test check clean plots
 .PHONY: layout layout-png
 
 all: rtl
@@ -33,15 +33,24 @@ build/rtl/counter_tb.vvp: $(COUNTER_RTL) tb/counter_tb.sv | build/rtl
 build/rtl/reset_tb.vvp: $(COUNTER_RTL) tb/reset_tb.sv | build/rtl
 	$(IVERILOG) -s reset_tb -o $@ $^
 
+# the counter, with the product's guard, around the real-number model
+build/rtl/logic_tb.vvp: $(COUNTER_RTL) model/comparator.sv tb/logic_tb.sv | build/rtl
+	$(IVERILOG) -s logic_tb -o $@ $^
+
 # the main job: the whole column at the typical corner, printing its codes
 column: rtl layout
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 
-logic: logic-bench logic-reset logic-cosim
+logic: logic-bench logic-reset logic-cosim logic-model
 
 # last line "failures = N", exit 1 on any failure
 logic-bench: build/rtl/counter_tb.vvp
 	$(VVP_RUN) $<
+
+# the counter around the model, its stimulus from tb/logic_params.txt; last line "failures = N",
+# exit 1 on any failure or on a missing or garbled parameter file
+logic-model: build/rtl/logic_tb.vvp tb/logic_params.txt
+	$(VVP_RUN) $< +params=tb/logic_params.txt
 
 # last line "unknown_outputs = N", exit 1 on any
 logic-reset: build/rtl/reset_tb.vvp

@@ -304,8 +304,14 @@ schematics. Open items are listed in signoff/pending.
      - The end edge takes the trip that the phase's last sample shows, and the start edge arms on
        the sample before the phase, on the ramp's start level; the stale-decision rule of R2 holds.
      - tb/counter_tb.sv cases at -32 and +31 LSB and one step beyond each, in cal and in conv (make
-       logic-bench); the logic bench around the model is to repeat them (not built)
-     - 0 failures of 180 checks; the earlier RTL failed 29 of them; fault guard_short caught
+       logic-bench); tb/logic_tb.sv repeats them with the real-number model's offset and delay as
+       stimulus (make logic-model, row logic_bench)
+     - unit bench 0 failures of 180 checks (the earlier RTL failed 29 of them); logic bench 0
+       failures; fault guard_short caught by the logic bench's 767-clock cases. The ends hold as
+       offset above -32 LSB and offset plus delay below +31 LSB: the ramp stands at its start level
+       through cal's first decision, so a delay of d clocks only shows decisions on that level, and
+       -34.9 LSB of offset with 3 clocks of delay reads range_err (logic bench cases; with the
+       worst decision delay of 7 clocks the offset may span -32 to about +24 LSB)
    * - R36
      - A planted Cs slip of a few percent cannot fail the model's transfer row.
      - medium

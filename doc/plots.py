@@ -1,7 +1,8 @@
 """Datasheet plots from the runs at tt of the last `signoff run` (make plots).
 
-Reads the column and decision runs under build/signoff/groundquiet/spec and writes
-doc/column_line.png and doc/decision_delay.png. Generated files: rerun after a design change.
+Reads the column, decision and linearity runs under build/signoff/groundquiet/spec and writes
+doc/column_line.png, doc/decision_delay.png and doc/linearity.png. Generated files: rerun after a
+design change.
 """
 import os
 import sys
@@ -74,6 +75,32 @@ def decision_delays(out):
     figure.savefig(out, dpi=80)
 
 
+def linearity(out):
+    """Corrected code error over the quarter-LSB sweep, and INL and DNL per code (model at tt)."""
+    folder = RUNS.format(bench="linearity")
+    codes = np.loadtxt(os.path.join(folder, "linearity_codes.txt"), comments="#", ndmin=2)
+    per_code = np.loadtxt(os.path.join(folder, "linearity.txt"), comments="#", ndmin=2)
+    if codes.shape[1] != 3 or per_code.shape[1] != 4:
+        raise SystemExit(f"{folder}: unexpected columns in the linearity files")
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=False)
+    axes[0].plot(codes[:, 0], codes[:, 2], ".", markersize=1)
+    for limit in (-1.5, 1.5):
+        axes[0].axhline(limit, color="red", linestyle="--")
+    axes[0].set_xlabel("input (mV)")
+    axes[0].set_ylabel("code - vin/LSB (LSB)")
+    axes[0].set_ylim(-2, 2)
+    axes[0].set_title("Model at tt: corrected code error, 4095 inputs in quarter-LSB steps")
+    axes[1].plot(per_code[:, 0], per_code[:, 2], label="INL")
+    axes[1].plot(per_code[:, 0], per_code[:, 3], label="DNL")
+    axes[1].set_xlabel("code")
+    axes[1].set_ylabel("LSB (endpoint fit)")
+    axes[1].set_ylim(-0.5, 0.5)
+    axes[1].legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 if __name__ == "__main__":
     column_line("doc/column_line.png")
     decision_delays("doc/decision_delay.png")
+    linearity("doc/linearity.png")

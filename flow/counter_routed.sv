@@ -1,7 +1,8 @@
 // The routed counter under the name the benches instantiate: run.sh renames the flow's netlist
-// (build/flow/.../6_final.v) to counter_routed and puts this shell around it, so that
-// tb/counter_tb.sv runs unchanged on the gates, with the Liberty cells' Verilog models and no
-// delays. The shell gives back the two inner signals that the bench reads by name (cnt, ref_ok).
+// (build/flow/.../6_final.v) to counter_routed and puts this shell around it, so that the logic
+// bench (tb/logic_tb.sv) and the unit bench (tb/counter_tb.sv) run unchanged on the gates, with the
+// Liberty cells' Verilog models and no delays. The shell gives back the two inner signals that the
+// benches read by name (cnt, ref_ok).
 `timescale 1ns / 1ps
 
 module counter #(

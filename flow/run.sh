@@ -4,7 +4,7 @@
 #   slow_slack_ns      worst of setup, recovery, hold and removal, slow corner alone, 5% derate
 #   fast_slack_ns      the same at the fast corner
 #   counter_area_um2   standard-cell area of the finished block, fillers excluded
-#   counter_uw         report_power at the typical corner, activity from a VCD of tb/counter_tb.sv
+#   counter_uw         report_power at the typical corner, activity from a VCD of tb/logic_tb.sv
 #                      at 20 MHz on the routed gates (the logic bench around the model is to replace it)
 # Constraints (flow/counter.sdc): the counter clears guard, settled, ref_ok and valid from its own
 # flop en_s (en_sync[1]), whose release comes at a clock edge: those clears are timed as recovery
@@ -76,19 +76,22 @@ run_sta fast "$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 # 4. Area: the finished block's standard cells, fillers excluded
 AREA=$(metric "$LOGS/6_report.json" finish__design__instance__area__stdcell)
 
-# 5. Activity: tb/counter_tb.sv on the routed gates (flow/counter_routed.sv around the netlist,
-#    the cells' Verilog models, no delays), dumped by flow/counter_vcd.sv; then power at typical
+# 5. Activity: the logic bench (tb/logic_tb.sv, the counter around the real-number model, 20 MHz
+#    clock, its stimulus parameters from tb/logic_params.txt) on the routed gates
+#    (flow/counter_routed.sv around the netlist, the cells' Verilog models, no delays), dumped by
+#    flow/counter_vcd.sv; then power at typical
 sed 's/^module counter (/module counter_routed (/' "$RESULTS/6_final.v" > "$WORK/counter_routed.v"
 grep -q '^module counter_routed (' "$WORK/counter_routed.v" || { echo "error: no module counter in 6_final.v" >&2; exit 1; }
-iverilog -g2012 -s counter_tb -s counter_vcd -o "$WORK/counter_vcd.vvp" \
+iverilog -g2012 -s logic_tb -s counter_vcd -o "$WORK/counter_vcd.vvp" \
     "$PLATFORM_DIR/verilog/sg13g2_stdcell.v" "$WORK/counter_routed.v" "$ROOT/flow/counter_routed.sv" \
-    "$ROOT/tb/counter_tb.sv" "$ROOT/flow/counter_vcd.sv" > "$WORK/iverilog.log" 2>&1 \
+    "$ROOT/model/comparator.sv" "$ROOT/tb/logic_tb.sv" "$ROOT/flow/counter_vcd.sv" > "$WORK/iverilog.log" 2>&1 \
     || { cat "$WORK/iverilog.log" >&2; echo "error: iverilog" >&2; exit 1; }
-(cd "$WORK" && vvp -n counter_vcd.vvp +activity="$WORK/counter.vcd") > "$WORK/bench.log" 2>&1 \
-    || { tail -n 20 "$WORK/bench.log" >&2; echo "error: the counter bench failed on the routed gates" >&2; exit 1; }
-grep -q '^failures = 0$' "$WORK/bench.log" || { echo "error: the counter bench did not report failures = 0" >&2; exit 1; }
-echo "gates: counter bench on the routed netlist, $(sed -n 's/^checks = //p' "$WORK/bench.log") checks, 0 failures"
-run_sta typ "$PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib" VCD="$WORK/counter.vcd" VCD_SCOPE=counter_tb/dut/gates
+(cd "$WORK" && vvp -n counter_vcd.vvp +params="$ROOT/tb/logic_params.txt" +activity="$WORK/counter.vcd") \
+    > "$WORK/bench.log" 2>&1 \
+    || { tail -n 20 "$WORK/bench.log" >&2; echo "error: the logic bench failed on the routed gates" >&2; exit 1; }
+grep -q '^failures = 0$' "$WORK/bench.log" || { echo "error: the logic bench did not report failures = 0" >&2; exit 1; }
+echo "gates: logic bench on the routed netlist, 0 failures"
+run_sta typ "$PLATFORM_DIR/lib/sg13g2_stdcell_typ_1p20V_25C.lib" VCD="$WORK/counter.vcd" VCD_SCOPE=logic_tb/ctr/gates
 
 # 6. The figures, each read back and checked to be a number
 figures=$(grep -h -E '^(slow_slack_ns|fast_slack_ns|counter_uw) = ' "$WORK"/sta_slow.log "$WORK"/sta_fast.log "$WORK"/sta_typ.log || true)

@@ -146,6 +146,29 @@ module comparator (
         latch_input = stored ? k_st * (y - y_azo) + q_azo + droop_s * (t - t_azo) : 0.0;
     endfunction
 
+    // Run-time override of one parameter, for benches whose stimulus is a parameter (an offset,
+    // a delay, noise on or off; seed reseeds the noise). The state runs up to now on the old
+    // value, then the new one holds, with the file's checks; the droop rates act from az falling,
+    // as in the equations. Only after the file is read; an unknown name stops the simulation.
+    task automatic set_value(input string name, input real value);
+        int i;
+        for (i = 0; i < NPAR; i++)
+            if (names[i] == name) break;
+        if (i == NPAR) $fatal(1, "comparator: set_value: unknown parameter '%s'", name);
+        if (!seen[i]) $fatal(1, "comparator: set_value: '%s' before the parameter file was read", name);
+        if (value != value) $fatal(1, "comparator: set_value: %s is not a number", name);
+        advance(now_s());
+        seen[i] = 0;
+        set_param(name, value, "set_value");
+        if (tau_top <= 0 || tau_bot <= 0) $fatal(1, "comparator: set_value: tau must be positive");
+        if (gain_top <= 0 || gain_bot <= 0 || k_st <= 0)
+            $fatal(1, "comparator: set_value: gains must be positive");
+        if (cm_drop_bot <= 0) $fatal(1, "comparator: set_value: cm_drop_bot must be positive");
+        if (t_l < 0) $fatal(1, "comparator: set_value: t_l must not be negative");
+        x0 = gate_diff();
+        drop0 = cm_drop();
+    endtask
+
     initial begin
         read_params();
         t_now = 0;

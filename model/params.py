@@ -11,18 +11,23 @@ Each figure comes from a small ngspice deck of its own, on the netlist signoff g
   at both ends of the range, and k_st, the step at lp - ln over the step at outp - outn.
 - latch: .tran of the same set-up with the clock running and the ramp generator falling a small
   step a clock: vos_l from the storage-node difference at the falling edges either side of the
-  first high decision, t_l from that edge to dec.
+  first high decision, t_l from a later jump's falling edge to dec.
+- droop: two .tran runs of the column released as in a line (az, then azo 8 clocks later), the pixel
+  then falling 0.45 V from its reset level with the ramp at rest, so that the gate nodes stand
+  0.45 V apart as between the two crossings of a 450 mV line (bench/droop.sp's set-up, without the
+  array load): droop_g, the mean rate of inp - inn over a whole line's hold, and droop_s, the rate
+  of lp - ln with the clock running; each level averaged over a clock, as bench/droop.sp does.
 - noise: the noise command's own .noise decks (measure.noise), on the netlist without its core, since
   those decks include the schematic core with its estimated wire loads (the noise row is judged on
   the schematic): q_az = the sampling capacitors' kT/C at the gate nodes; q_azo = the noise frozen
   on the storage capacitors and their kT/C, at the latch input; n_k = the preamp's and the latch's
   per-decision noise, at the latch input (each term referred to the pixel times its gain there).
-The droop rates are written as zero: their short hold runs are not part of this module yet. The
-model's bench for the delay agreement runs noiseless (noise_on 0), as the transistors' transient.
+The model's bench for the delay agreement runs noiseless (noise_on 0), as the transistors' transient.
 """
 import math
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -34,9 +39,6 @@ from measure.waves import MeasureError, read_wrdata
 # input range of a conversion: the gate nodes' common mode from vaz down to vaz - 0.53 V
 CM_DROP_BOT = 0.53
 STEP = 1e-3          # ramp step of the tau run, V
-LATCH_STEP = 40e-6   # ramp step a clock of the latch run, V
-LATCH_STEPS = 40
-LATCH_START = 20     # steps above balance where the latch run starts
 TCLK = 50e-9
 
 NAMES = ("a_p", "a_n", "cm_drop_bot", "gain_top", "gain_bot", "tau_top", "tau_bot", "vos_top",
@@ -114,8 +116,14 @@ end
 .end
 """
 
+# The step run ends 1.2 us (about 8 tau) after the step, at a 5 ns largest step; it ran 2 us after
+# the step at 0.5 ns. The first-order fit's tau grows as its window shortens (the hold's 0.3 ms
+# decay and a slower second pole): at tt tau_top 154.33 -> 155.13 ns and tau_bot 156.35 -> 157.17 ns
+# (+0.5%), k_st 0.982949 -> 0.982954; the 5 ns step alone moved tau by 0.04%; the deck's CPU time
+# went from 26 s to 4 s (the deck at tt on the model bench's netlist, both ways).
+STEP_T0 = 400.5e-9   # the step's midpoint, where the fit starts
 STEPRUN = COMMON + """* gate nodes held at vaz - dcm by 100 Mohm; storage switches released at 100 ns; ramp generator
-* steps down by {step} V at 400 ns (x rises by a_n times the step)
+* steps down by {step} V at 400 ns (x rises by a_n times the step); 1.2 us after it
 .param dcm=0
 Bcm cm 0 v={{v(vaz)-dcm}}
 Rhp xcol.inp cm 100meg
@@ -129,13 +137,13 @@ Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 2400n 0 0.5n
+tran 0.5n 1600n 0 5n
 let y = v(xcol.xcore.outp)-v(xcol.xcore.outn)
 let z = v(xcol.xcore.lp)-v(xcol.xcore.ln)
 wrdata step_top.dat y z
 alterparam dcm={drop}
 reset
-tran 0.5n 2400n 0 0.5n
+tran 0.5n 1600n 0 5n
 let y = v(xcol.xcore.outp)-v(xcol.xcore.outn)
 let z = v(xcol.xcore.lp)-v(xcol.xcore.ln)
 wrdata step_bot.dat y z
@@ -144,16 +152,55 @@ echo "result done=1"
 .end
 """
 
-LATCH = COMMON + """* as the step run at the top of the range, with the clock running (the decision deck's 50 ns
-* clock through 1 kOhm): the ramp generator rises {start} steps at 200 ns, falls one step a clock from
-* 1250 ns, just before each rising edge, returns, and then jumps down (model/params.py, ramp_pwl)
+# Latch run. The clock (the decision deck's 50 ns clock through 1 kOhm: falls at k*50n + 25n, rises
+# at (k+1)*50n, each edge in 1 ns) runs only where decisions count: from just before the storage
+# release through the staircase, and for three clocks before the jump; in between it stands high
+# (reset), and the operating point has it high, a defined reset. It runs on from the release into
+# the staircase: stopping it there for 1 us moved the storage nodes' level at the decisions by
+# 0.7 mV. The ramp generator rises LATCH_RISE steps just after the release and falls one step a
+# clock from the next rising edge, on the same levels (0.6 V plus whole steps) as the run it
+# replaces, which rose 20 steps at 200 ns, waited 1 us with the clock running, fell 40 steps, and
+# waited 800 ns with the clock running before the jump (4.25 us at 1 ns steps). At tt that run read
+# vos_l -4.175 mV and t_l 16.38 ns in 48 s of CPU; this one reads -4.205 mV and 16.47 ns in 22 s,
+# with lp - ln at the decisions either side of the first high one at 3.85/4.56 mV against
+# 3.81/4.54 mV, and 23.5 mV against 24.4 mV at the jump's decision (the deck alone, then the model
+# bench at tt). The decisions sit 0.5 mV apart at lp - ln, so vos_l holds up to 0.36 mV of
+# quantization in both. The first high decision comes at the staircase's 18th step at ff_hot
+# and 5 steps before its last at ss_cold. The first four decisions after the rise are not
+# counted: at ff_hot the first still showed the operating point's stage 2, and after a deeper rise
+# the latch may need some clocks to come back low.
+LATCH_STEP = 40e-6   # ramp step a clock of the latch run, V (0.47 mV at lp - ln at tt)
+LATCH_RISE = 12      # steps the ramp generator rises just after the storage release
+LATCH_STEPS = 32
+LATCH_BACK = 26      # steps above balance where the ramp generator waits for the jump
+JUMP_STEP = 24e-3    # the jump, V: lp - ln 13 mV below balance before it, 24 mV above at its decision
+LATCH_RELEASE = 100e-9
+K_LATCH_CLOCK = 2    # first clock period run
+K_RISE = 3           # rising edge at which the ramp generator rises
+K_COUNT = K_RISE + 4   # decisions counted from this rising edge on
+RECOVER = 12         # clocks held high between the staircase and the jump (5 tau of the preamp)
+PRE_JUMP = 3         # clocks run again before the jump
+# A mismatch sample's latch threshold can lie outside the staircase, which covers lp - ln from about
+# -5 to +10 mV at tt: of four samples at tt one stood all high, one all low (vos_l -19 mV, found on
+# the next staircase). The run then goes again with a staircase of LATCH_WIDE steps (about 30 mV),
+# moved LATCH_SHIFT steps the way its decisions point, so that it starts well beyond the first
+# one and also covers it: a latch that has stood high comes back low only some mV below its rising
+# threshold (one sample's latch, high from its operating point, stood high down to -9 mV at
+# lp - ln and rose again at +0.3 mV).
+LATCH_SHIFT = 24
+LATCH_WIDE = 64
+LATCH_TRIES = 3
+
+LATCH = COMMON + """* as the step run at the top of the range, with the clock running where decisions count (see
+* model/params.py, latch_stimulus): the ramp generator rises {rise} steps of {step} V after the storage
+* release, falls one step a clock, returns, and then jumps down by {jump} V
 Rhp xcol.inp vaz 100meg
 Rhn xcol.inn vaz 100meg
 Vpix pix 0 0.9
 Vramp ramp 0 pwl({ramp})
 Vaz az 0 0
-Vazo azo 0 pwl(0 {{vddd}} 100n {{vddd}} 101n 0)
-Vclk clks 0 pulse(0 {{vddd}} 0 1n 1n 24n 50n)
+Vazo azo 0 pwl(0 {{vddd}} {release} {{vddd}} {released} 0)
+Vclk clks 0 pwl({clock})
 Rclk clks clk 1k
 Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
 Cdec dec 0 10f
@@ -162,7 +209,76 @@ tran 1n {stop} 0 1n
 let z = v(xcol.xcore.lp)-v(xcol.xcore.ln)
 set wr_singlescale
 set wr_vecnames
-wrdata latch.dat v(clk) v(dec) z
+wrdata {name}.dat v(clk) v(dec) z
+echo "result vddd=$&vdigital"
+.endc
+.csparam vdigital={{vddd}}
+.end
+"""
+
+# Droop runs: the column and the bias without the array load, released as in a line: az falls at
+# 100 ns, azo 8 clocks later, then the pixel falls 0.45 V in 50 ns (as bench/droop.sp) with the ramp
+# at rest, through the pixel's and the ramp's line impedances.
+#
+# droop_g. inp - inn does not drift at one rate after the pixel falls: the cut-off side of the
+# pair settles for tens of microseconds (about 150 uV in the first microsecond, then 36, 9.4 and
+# 3.7 V/s over the microsecond from 0.8, 4.3 and 18 us after the fall) on top of a steady leak of
+# about 3.7 V/s on inn (tt, a 20 us run with the clock running). A slope over a few microseconds does not give the
+# line's drift: bench/droop.sp's 5 us after its 1 us settle read 14.9 V/s on this set-up at tt,
+# against a mean of 4.6 V/s over a line's hold; the difference over a line, 0.51 mV, is 1 LSB. So
+# droop_g is the mean rate over a whole line's hold with the inputs apart, 49.9 us (998 clocks,
+# design review R13) from 1 us after the fall: the levels at both ends, each averaged over a clock,
+# over the time between them, which makes the model's g t the drift of a 450 mV line between its
+# crossings. The run holds the clock high (reset), so ngspice takes 100 ns steps and the 52 us cost
+# 3.2 s of CPU at tt: the clock does not move the gate nodes (over 18 us a run with the clock
+# running and one with it held high drifted 131.9 and 131.8 uV at tt, 108.3 and 108.1 uV at
+# ss_cold), and 20 ns and 100 ns steps gave 4.67 and 4.66 V/s at tt, where 0.05 LSB over a line
+# (25 uV at the pixel) is 0.5 V/s.
+#
+# droop_s. lp - ln settles into the preamp's output clamp for about 2.3 us after the fall, then
+# drifts at a steady rate, which the clock sets: 1.54, 1.53, 8.52 V/s at tt, ss_cold, ff_hot over 3
+# (ss_cold 4) to 20 us of the runs with the clock running; with the clock held high 2.2, 2.0,
+# 6.4 V/s; held low 6.3 and 22.3 V/s at tt and ff_hot. So the clock runs for this one, at 5 ns
+# steps, from 1.3 us after the fall only, since each clock costs about 0.5 s of CPU: starting it
+# moves lp - ln by about 0.15 mV, which settles over about 20 clocks, so the rate is fitted over
+# the 20 clock-averaged levels from 1 us after the start (from 2.3 us after the fall). That read
+# 0.05, 1.17, 8.69 V/s at tt, ss_cold, ff_hot (within 1.5 V/s of the long runs) in 20 s of CPU at
+# tt; 0.05 LSB over a line is 6 V/s at lp - ln (25 uV at the pixel times the gain to the latch,
+# about 12).
+PIX_FALL = (600e-9, 650e-9)
+GATE_FROM = PIX_FALL[1] + 1e-6      # as bench/droop.sp's settle
+LINE_HOLD = 49.9e-6                 # a 450 mV line's reference crossing to its signal crossing
+GATE_STOP = GATE_FROM + LINE_HOLD + 2 * TCLK
+K_STORE_CLOCK = 39                  # first clock period run in the storage run (falls at 1.975 us)
+STORE_FIT = 20                      # clock periods fitted
+STORE_FROM = (K_STORE_CLOCK + 20) * TCLK   # the first fitted period's rising edge, 20 clocks on
+STORE_TO = STORE_FROM + STORE_FIT * TCLK
+K_STORE_END = int(round(STORE_TO / TCLK))  # the clock's last rising edge
+STORE_STOP = STORE_TO + 10e-9
+
+DROOP = COMMON + """* released as in a line; the pixel falls 0.45 V with the ramp at rest (bench/droop.sp without
+* the array load); clock: {clocking}
+Vclk clks 0 pwl({clock})
+Rclk clks clk 1k
+Vaz azs 0 pwl(0 {{vddd}} 100n {{vddd}} 101n 0)
+Vazo azos 0 pwl(0 {{vddd}} 500n {{vddd}} 501n 0)
+Raz azs az 1k
+Razo azos azo 1k
+Vramp rgen 0 0.6
+Rramp rgen ramp 2k
+Cramp ramp 0 5p
+Vpix pgen 0 pwl(0 0.9 {fall0} 0.9 {fall1} 0.45)
+Rpix pgen pix 10k
+Cpix pix 0 1p
+Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
+Cdec dec 0 10f
+.control
+tran 1n {stop} 0 {tmax}
+let g = v(xcol.inp)-v(xcol.inn)
+let s = v(xcol.xcore.lp)-v(xcol.xcore.ln)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(clk) {wave}
 echo "result vddd=$&vdigital"
 .endc
 .csparam vdigital={{vddd}}
@@ -183,14 +299,18 @@ def run_deck(folder, name, text, timeout=900):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                               timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise ParamError(f"{name}: ngspice timed out") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = done.stdout + done.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
+        # the deck's CPU time, for the parameter runs' budget
+        handle.write(log + f"\nparam run {name}: {cpu:.2f} s of CPU\n")
     if done.returncode != 0 or re.search(r"^Error|fatal|doAnalyses|aborted", log, re.M):
         raise ParamError(f"ngspice failed on {name}, see {name}.log")
     return parse_results(log, name)
@@ -276,6 +396,16 @@ def falling_edges(time, clock, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def latch_decisions(time, clock, dec, z, threshold, start, stop):
+    """The latch run's decisions between start and stop (True for high: dec 24 ns after each
+    falling edge) and z 0.3 ns before each edge."""
+    edges = falling_edges(time, clock, threshold)
+    ramp = edges[(edges > start) & (edges + 24e-9 < stop)]
+    if len(ramp) < 3:
+        raise ParamError("the latch run holds too few decisions")
+    return np.interp(ramp + 24e-9, time, dec) > threshold, np.interp(ramp - 0.3e-9, time, z)
+
+
 def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
     """vos_l and t_l of the latch run.
 
@@ -287,11 +417,7 @@ def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
     falling edge to dec crossing threshold, within one clock.
     """
     edges = falling_edges(time, clock, threshold)
-    ramp = edges[(edges > start) & (edges + 24e-9 < stop)]
-    if len(ramp) < 3:
-        raise ParamError("the latch run holds too few decisions")
-    high = np.interp(ramp + 24e-9, time, dec) > threshold
-    level = np.interp(ramp - 0.3e-9, time, z)
+    high, level = latch_decisions(time, clock, dec, z, threshold, start, stop)
     flips = np.nonzero(high[1:] != high[:-1])[0]
     if len(flips) != 1 or high[0] or not high[-1]:
         raise ParamError(f"the latch decisions do not rise once: {''.join('1' if h else '0' for h in high)}")
@@ -311,33 +437,149 @@ def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
     return vos_l, t_cross - edge
 
 
-# latch run: the staircase from 1250 ns, then back below the threshold at STAIR_END and a jump
-# well above it at JUMP, just before a rising edge
-STAIR_START = 1250e-9
-STAIR_END = STAIR_START + LATCH_STEPS * TCLK + 50e-9
-JUMP = STAIR_END + 800e-9
-JUMP_STEP = 24e-3
+def clock_pwl(periods, stop):
+    """The decision deck's clock as PWL points (each corner a breakpoint), high (reset) except in the
+    given clock periods k, which fall at k*TCLK + 25 ns and rise again at (k+1)*TCLK, each in 1 ns."""
+    points = [(0.0, "{vddd}")]
+    for k in sorted(periods):
+        t = k * TCLK
+        points += [(t + 25e-9, "{vddd}"), (t + 26e-9, "0"), (t + TCLK, "0"),
+                   (t + TCLK + 1e-9, "{vddd}")]
+    if points[-1][0] >= stop:
+        raise ParamError("the clock runs past the end of its run")
+    points.append((stop, "{vddd}"))
+    return " ".join(f"{t:.12g} {v}" for t, v in points)
 
 
-def ramp_pwl():
-    """The latch run's ramp generator: up LATCH_START steps at 200 ns, down one a clock from
-    STAIR_START for LATCH_STEPS clocks, back up at STAIR_END, then down JUMP_STEP at JUMP."""
-    high = 0.6 + LATCH_START * LATCH_STEP
-    points = [(0, 0.6), (200e-9, 0.6), (201e-9, high)]
-    level = high
-    for n in range(LATCH_STEPS):
-        t = STAIR_START + n * TCLK
+def latch_stimulus(shift=0, steps=LATCH_STEPS):
+    """The latch run's ramp generator and clock: the ramp rises LATCH_RISE + shift steps at rising
+    edge K_RISE, falls one step a clock from the next rising edge for `steps` clocks, returns to
+    LATCH_BACK + shift steps above 0.6 V after the last step's decisions, and jumps down JUMP_STEP
+    at a rising edge RECOVER clocks later. Returns the two PWL texts, the end of the run, the span
+    whose decisions count and the jump's time."""
+    level = 0.6 + (LATCH_RISE + shift) * LATCH_STEP
+    points = [(0.0, 0.6), (K_RISE * TCLK, 0.6), (K_RISE * TCLK + 1e-9, level)]
+    for n in range(steps):
+        t = (K_RISE + 1 + n) * TCLK
         points.append((t, level))
         level -= LATCH_STEP
         points.append((t + 1e-9, level))
-    points += [(STAIR_END, level), (STAIR_END + 1e-9, high), (JUMP, high), (JUMP + 1e-9, high - JUMP_STEP)]
-    stop = JUMP + 150e-9
-    text = " ".join(f"{t:.12g} {v:.12g}" for t, v in points)
-    return text, stop
+    k_end = K_RISE + 1 + steps            # its falling edge decides the last step a second time
+    end = (k_end + 1) * TCLK
+    back = 0.6 + (LATCH_BACK + shift) * LATCH_STEP
+    k_jump = k_end + 1 + RECOVER
+    jump = k_jump * TCLK
+    points += [(end, level), (end + 1e-9, back), (jump, back), (jump + 1e-9, back - JUMP_STEP)]
+    stop = jump + 80e-9
+    periods = list(range(K_LATCH_CLOCK, k_end + 1)) + list(range(k_jump - PRE_JUMP, k_jump + 1))
+    ramp = " ".join(f"{t:.12g} {v:.12g}" for t, v in points)
+    return ramp, clock_pwl(periods, stop), stop, (K_COUNT * TCLK, end), jump
 
 
-def simulate(folder, header, netlist, root, kelvin):
-    """Every parameter at the corner of the header, from the block runs; a dict by NAMES."""
+def latch_run(folder, common):
+    """vos_l and t_l: the latch run; while its decisions stand all high (the threshold lies below
+    the staircase, or the latch never went low) or all low (above it), run again with a staircase
+    LATCH_WIDE steps long, moved the way the decisions point, at most LATCH_TRIES runs."""
+    shift, steps, direction = 0, LATCH_STEPS, 0
+    for run in range(LATCH_TRIES):
+        ramp, clock, stop, counted, jump = latch_stimulus(shift, steps)
+        name = "latch" if run == 0 else f"latch_{run + 1}"
+        latch = run_deck(folder, "param_" + name, LATCH.format(
+            title="model parameters: latch", ramp=ramp, clock=clock, stop=f"{stop:.6g}", name=name,
+            rise=LATCH_RISE + shift, step=LATCH_STEP, jump=JUMP_STEP, release=f"{LATCH_RELEASE:.6g}",
+            released=f"{LATCH_RELEASE + 1e-9:.6g}", **common))[0]
+        waves = read_columns(os.path.join(folder, name + ".dat"))
+        for column in ("time", "clk", "dec", "z"):
+            if column not in waves:
+                raise ParamError(f"{name}.dat lacks {column}")
+        args = (waves["time"], waves["clk"], waves["dec"], waves["z"], latch["vddd"] / 2)
+        high, _ = latch_decisions(*args, *counted)
+        if np.any(high) and not np.all(high):
+            return latch_figures(*args, *counted, jump)
+        way = 1 if np.all(high) else -1
+        if direction == -way:
+            raise ParamError("the latch decisions stand all high on one staircase, all low on the next")
+        shift += way * (LATCH_SHIFT if steps == LATCH_STEPS else LATCH_WIDE - LATCH_SHIFT)
+        steps, direction = LATCH_WIDE, way
+    raise ParamError(f"the latch threshold lies outside {LATCH_TRIES} staircases")
+
+
+def held_levels(time, value, starts, width):
+    """value averaged over [s, s + width] for each start s: the integral of the piecewise-linear
+    wave, its ends interpolated."""
+    levels = []
+    for start in starts:
+        stop = start + width
+        if start < time[0] or stop > time[-1]:
+            raise ParamError(f"the window {start:g} to {stop:g} s lies outside the wave")
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                            [np.interp(stop, time, value)]))
+        levels.append(np.sum((t[1:] - t[:-1]) * (v[1:] + v[:-1]) / 2) / width)
+    return np.array(levels)
+
+
+def rising_edges(time, clock, threshold):
+    above = clock > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clocked_rate(time, value, clock, threshold, start, stop, periods):
+    """Rate of value over [start, stop]: its level averaged over each clock period (rising edge to
+    rising edge) there, which takes out the clock's feedthrough, and the slope fitted to those
+    levels against the periods' midpoints. Exactly `periods` periods must lie in the window."""
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) != periods + 1:
+        raise ParamError(f"{len(edges) - 1} clock periods in the droop window, not {periods}")
+    widths = np.diff(edges)
+    if np.any(np.abs(widths - TCLK) > 0.05 * TCLK):
+        raise ParamError("the droop window's clock periods are not the clock's")
+    levels = np.array([held_levels(time, value, [a], b - a)[0]
+                       for a, b in zip(edges[:-1], edges[1:])])
+    middles = (edges[:-1] + edges[1:]) / 2
+    return float(np.polyfit(middles, levels, 1)[0])
+
+
+def droop_figures(gate_path, storage_path):
+    """droop_g and droop_s, V/s, from the two droop runs' waves."""
+    gate = read_columns(gate_path)
+    storage = read_columns(storage_path)
+    for path, waves, names in ((gate_path, gate, ("time", "g")),
+                               (storage_path, storage, ("time", "clk", "s"))):
+        for name in names:
+            if name not in waves:
+                raise ParamError(f"{path} lacks {name}")
+    first, last = held_levels(gate["time"], gate["g"], [GATE_FROM, GATE_FROM + LINE_HOLD], TCLK)
+    droop_g = (last - first) / LINE_HOLD
+    clock = storage["clk"]
+    if np.ptp(clock) <= 0:
+        raise ParamError(f"{storage_path}: the clock does not run")
+    threshold = (np.max(clock) + np.min(clock)) / 2
+    droop_s = clocked_rate(storage["time"], storage["s"], clock, threshold, STORE_FROM - 5e-9,
+                           STORE_TO + 5e-9, STORE_FIT)
+    return droop_g, droop_s
+
+
+def droop_decks(common):
+    """The two droop runs' decks: (name, text)."""
+    fall = {"fall0": f"{PIX_FALL[0]:.6g}", "fall1": f"{PIX_FALL[1]:.6g}"}
+    gate = DROOP.format(title="model parameters: gate-node droop", name="droop_gate", wave="g",
+                        clocking="held high (reset) throughout", clock=clock_pwl([], GATE_STOP),
+                        stop=f"{GATE_STOP:.6g}", tmax="100n", **fall, **common)
+    storage = DROOP.format(title="model parameters: storage-node droop", name="droop_storage",
+                           wave="s", clocking="held high, then running from 1.975 us",
+                           clock=clock_pwl(range(K_STORE_CLOCK, K_STORE_END), STORE_STOP),
+                           stop=f"{STORE_STOP:.6g}", tmax="5n", **fall, **common)
+    return [("param_droop_gate", gate), ("param_droop_storage", storage)]
+
+
+def simulate(folder, header, netlist, root, kelvin, noise_runs=True):
+    """Every parameter at the corner of the header, from the block runs; a dict by NAMES. Without
+    noise_runs the noise terms are written as zero (noise_on 0 makes them unused)."""
     write_spiceinit(folder)
     common = {"header": header, "netlist": netlist, "root": root, "drop": CM_DROP_BOT}
     coupling = {}
@@ -351,23 +593,20 @@ def simulate(folder, header, netlist, root, kelvin):
     top, bot = sorted(gains, key=lambda r: r["drop"])
     run_deck(folder, "param_step", STEPRUN.format(title="model parameters: preamp step", step=STEP,
                                                   low=0.6 - STEP, **common))
-    tau_top, k_st = step_figures(os.path.join(folder, "step_top.dat"), 400.5e-9)
-    tau_bot, _ = step_figures(os.path.join(folder, "step_bot.dat"), 400.5e-9)
-    pwl, stop = ramp_pwl()
-    latch = run_deck(folder, "param_latch", LATCH.format(title="model parameters: latch", ramp=pwl,
-                                                         stop=f"{stop:.6g}", start=LATCH_START, **common))[0]
-    waves = read_columns(os.path.join(folder, "latch.dat"))
-    for name in ("time", "clk", "dec", "z"):
-        if name not in waves:
-            raise ParamError(f"latch.dat lacks {name}")
-    vos_l, t_l = latch_figures(waves["time"], waves["clk"], waves["dec"], waves["z"],
-                               latch["vddd"] / 2, STAIR_START, STAIR_END, JUMP)
+    tau_top, k_st = step_figures(os.path.join(folder, "step_top.dat"), STEP_T0)
+    tau_bot, _ = step_figures(os.path.join(folder, "step_bot.dat"), STEP_T0)
+    vos_l, t_l = latch_run(folder, common)
+    for name, text in droop_decks(common):
+        run_deck(folder, name, text)
+    droop_g, droop_s = droop_figures(os.path.join(folder, "droop_gate.dat"),
+                                     os.path.join(folder, "droop_storage.dat"))
     return {
         "a_p": coupling["a_p"], "a_n": coupling["a_n"], "cm_drop_bot": CM_DROP_BOT,
         "gain_top": top["gain"], "gain_bot": bot["gain"], "tau_top": tau_top, "tau_bot": tau_bot,
         "vos_top": top["vos"], "vos_bot": bot["vos"], "k_st": k_st, "vos_l": vos_l, "t_l": t_l,
-        "droop_g": 0.0, "droop_s": 0.0, "noise_on": 0, "seed": 1,
-        **noise_terms(folder, header, netlist, root, kelvin),
+        "droop_g": droop_g, "droop_s": droop_s, "noise_on": 0, "seed": 1,
+        **(noise_terms(folder, header, netlist, root, kelvin) if noise_runs else
+           {"q_az_rms": 0.0, "q_azo_rms": 0.0, "n_k_rms": 0.0}),
     }
 
 
@@ -429,11 +668,12 @@ def write_params(path, params, corner):
             handle.write(f"{name} {params[name]:.9g}\n")
 
 
-def from_signoff():
-    """Run the block runs at signoff's corner; the path of the parameter file in $SIGNOFF_DIR."""
+def from_signoff(noise=True):
+    """Run the block runs at signoff's corner; the path of the parameter file in $SIGNOFF_DIR and
+    the parameters. noise=False skips the .noise runs and writes the noise terms as zero."""
     folder = os.environ["SIGNOFF_DIR"]
     params = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd(),
-                      float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+                      float(os.environ["SIGNOFF_TEMP"]) + 273.15, noise_runs=noise)
     seed = os.environ.get("SIGNOFF_SEED", "1")
     params["seed"] = int(seed) if seed.isdigit() else 1
     path = os.path.join(folder, "model_params.txt")

@@ -168,10 +168,16 @@ def main():
     print(f"delay_misfit = {misfit(np.mean(model), np.mean(transistors)):.3f}")
 
 
-if __name__ == "__main__":
+def command(run, name):
+    """A command bench's main: any failed simulation, measurement or parameter run exits 1 with its
+    message (model, linearity and fpn)."""
     try:
-        main()
+        run()
     except (RunError, MeasureError, model_params.ParamError, KeyError, OSError,
             subprocess.TimeoutExpired) as error:
-        print(f"model error: {error}", file=sys.stderr)
+        print(f"{name} error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command(main, "model")

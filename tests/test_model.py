@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from measure.decision import decision_delay
-from model import params, run_model
+from measure import linearity
+from model import params, run_linearity, run_model
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "comparator.sv"
@@ -254,3 +255,285 @@ def test_noise_is_seeded_and_off_by_its_parameter(tmp_path):
     assert np.array_equal(first, again)
     assert not np.array_equal(first, quiet)
     assert np.array_equal(quiet, model_delays(tmp_path, BASE))
+
+
+# ---- whole lines on the model with the counter (model/line_tb.sv) ----
+
+LINE_TB = ROOT / "model" / "line_tb.sv"
+COUNTER = ROOT / "rtl" / "counter.sv"
+LSB = 0.5e-3
+TCLK = 50e-9
+STEP_WAIT = 15e-9       # the ramp's step reaches the column 15 ns before the falling edge
+
+
+@pytest.fixture(scope="module")
+def line_vvp(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.skip("no iverilog")
+    folder = tmp_path_factory.mktemp("line")
+    vvp = folder / "line_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "line_tb", "-o", str(vvp), str(MODEL),
+                    str(COUNTER), str(LINE_TB)], check=True, capture_output=True)
+    return vvp
+
+
+def run_line(vvp, tmp_path, values, vin=0.45, phase=0.0, extra=()):
+    log = tmp_path / "lines.log"
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+params={write(tmp_path / 'p.txt', values)}",
+                           f"+vin_start={vin!r}", "+lines=1", f"+phase={phase!r}", *extra],
+                          capture_output=True, text=True, timeout=120)
+    log.write_text(done.stdout)
+    assert done.returncode == 0 and "FATAL" not in done.stdout, done.stdout
+    run = linearity.read_run(str(log))
+    linearity.check_lines(run)
+    return run
+
+
+def lag_steps(tau):
+    """Steps by which the crossing of a staircase falling one step a clock, through a first-order
+    lag tau, lies below the level where the input crosses, seen at the falling edges: the sum of
+    exp(-(15 ns + j 50 ns) / tau) over the steps taken so far."""
+    return math.exp(-STEP_WAIT / tau) / (1 - math.exp(-TCLK / tau))
+
+
+def crossing(run, conv):
+    cross = run["crosses"][(0, conv)]
+    return linearity.crossing_level(cross["ramps"], cross["zs"])
+
+
+@pytest.mark.parametrize("a_p, a_n", [(1.0, 1.0), (1.002, 0.998), (0.998, 1.002)])
+def test_line_coupling_mismatch_gives_its_known_shift(line_vvp, tmp_path, a_p, a_n):
+    # design review R5: the ramp must fall a_p / a_n times the pixel's 450 mV, so the crossing
+    # shifts by (a_n - a_p) / a_n * 0.45 V: -3.607 and +3.593 LSB, and the code moves the other way
+    run = run_line(line_vvp, tmp_path, dict(BASE, a_p=a_p, a_n=a_n))
+    shift = linearity.line_shift(run, 0)
+    assert shift == pytest.approx((a_n - a_p) / a_n * 0.45 / LSB, abs=0.005)
+    code = run["lines"][0]["code"]
+    assert code - 900 in {0: (-1, 0), 1: (3, 4), -1: (-4, -3)}[int(np.sign(a_p - a_n))]
+    # the counter's code is the clocks between the two trips, less the 98 from cal to conv
+    assert code == run["crosses"][(0, 1)]["clock"] - run["crosses"][(0, 0)]["clock"] - 98
+
+
+@pytest.mark.parametrize("tau", [60e-9, 150e-9])
+def test_line_known_tau_gives_its_known_delay(line_vvp, tmp_path, tau):
+    run = run_line(line_vvp, tmp_path, dict(BASE, tau_top=tau, tau_bot=tau))
+    # 1.377 steps at 60 ns, 3.191 at 150 ns, below the auto-zero level 0.6 V in both conversions
+    assert (0.6 - crossing(run, 0)) / LSB == pytest.approx(lag_steps(tau), abs=1e-3)
+    assert (0.6 - 0.45 - crossing(run, 1)) / LSB == pytest.approx(lag_steps(tau), abs=1e-3)
+    assert linearity.line_shift(run, 0) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_line_delay_move_across_the_input_range_shifts_the_crossing(line_vvp, tmp_path):
+    # tau 60 ns at the top and 150 ns at a 0.45 V common-mode drop: the signal crossing comes
+    # lag(150 ns) - lag(60 ns) = 1.81 steps later than the reference, a negative shift
+    bottom = 60e-9 + (150e-9 - 60e-9) * 0.53 / 0.45
+    run = run_line(line_vvp, tmp_path, dict(BASE, tau_top=60e-9, tau_bot=bottom))
+    assert linearity.line_shift(run, 0) == pytest.approx(lag_steps(60e-9) - lag_steps(150e-9), abs=0.02)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.7])
+def test_line_reference_phase_rounds_as_predicted(line_vvp, tmp_path, phase):
+    # the reference crossing lies 32 - phase + lag steps into cal; at 450.125 mV (f = 0.25) the code
+    # is ceil(u + 900.25) - ceil(u): 900 at phase 0, 901 at 0.3 and 900 at 0.7 with tau 100 ns
+    u = 32 - phase + lag_steps(100e-9)
+    run = run_line(line_vvp, tmp_path, BASE, vin=0.450125, phase=phase)
+    assert run["lines"][0]["code"] == math.ceil(u + 900.25) - math.ceil(u)
+    assert run["setup"]["phase"] == pytest.approx(phase, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "nofile", "phase", "no_input", "short_ramp",
+                                    "garbled_phase", "garbled_lines", "garbled_list"])
+def test_line_bench_stops_on_a_bad_parameter_file_or_argument(line_vvp, tmp_path, damage):
+    path = write(tmp_path / "p.txt", BASE)
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        lines = [line for line in lines if not line.startswith("a_n ")]
+    elif damage == "garbled":
+        lines = [("gain_bot 1O" if line.startswith("gain_bot ") else line) for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "vins.txt").write_text("0.45\n0.1x\n")
+    arguments = {"phase": ["+vin_start=0.45", "+phase=1.2"], "no_input": [],
+                 "short_ramp": ["+vin_start=0.45", "+ramp_steps=10"],
+                 "garbled_phase": ["+vin_start=0.45", "+phase=0.3x"],
+                 "garbled_lines": ["+vin_start=0.45", "+vin_step=1e-3", "+lines=2.5"],
+                 "garbled_list": [f"+vin_file={tmp_path / 'vins.txt'}"]}.get(damage, ["+vin_start=0.45"])
+    done = subprocess.run(["vvp", "-n", str(line_vvp),
+                           f"+params={tmp_path / 'absent.txt' if damage == 'nofile' else path}", *arguments],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "FATAL" in done.stdout + done.stderr
+    assert "line n=" not in done.stdout
+
+
+def test_line_bench_takes_a_list_of_inputs(line_vvp, tmp_path):
+    (tmp_path / "vins.txt").write_text("# inputs, V\n0.45\n0.05\n")
+    path = write(tmp_path / "p.txt", BASE)
+    done = subprocess.run(["vvp", "-n", str(line_vvp), f"+params={path}", f"+vin_file={tmp_path / 'vins.txt'}"],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout
+    log = tmp_path / "lines.log"
+    log.write_text(done.stdout)
+    run = linearity.read_run(str(log))
+    assert [line["code"] for line in run["lines"]] == [900, 100]
+
+
+def test_linearity_command_fails_on_a_failed_run(line_vvp, tmp_path):
+    path = write(tmp_path / "p.txt", BASE)
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("k_st ")))
+    with pytest.raises(run_linearity.RunError):
+        run_linearity.run_lines(str(tmp_path), str(line_vvp), str(path), ["+vin_start=0.45"], "bad", 60)
+    assert "FATAL" in (tmp_path / "bad.log").read_text()
+
+
+def decision_clock(time, vddd=1.2):
+    """The decision deck's 50 ns clock: rises in 1 ns from each period's start, falls in 1 ns from
+    25 ns, so high (reset) in the first half."""
+    phase = time % 50e-9
+    return vddd * np.clip(np.minimum(phase / 1e-9, (26e-9 - phase) / 1e-9), 0, 1)
+
+
+def kicked(time):
+    """A clocked node's feedthrough, smooth in time: up to +7 mV late in the low phase, -2 mV just
+    after each rising edge; far larger than a microsecond's drift."""
+    phase = time % 50e-9
+    late = np.where((phase > 30e-9) & (phase < 48e-9), np.sin(np.pi * (phase - 30e-9) / 18e-9) ** 2, 0)
+    early = np.where(phase < 3e-9, np.sin(np.pi * phase / 3e-9) ** 2, 0)
+    return 7e-3 * late - 2e-3 * early
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    return str(path)
+
+
+@pytest.mark.parametrize("rate", [8.5, -3.0])
+def test_clocked_rate_takes_out_the_clock_ripple(rate):
+    # over 1 us the node drifts by rate * 1 us (8.5 uV) under 7 mV of clocked kicks; averaged over
+    # each clock period the kicks cancel and the fitted slope is the drift's
+    time = np.arange(0, 4e-6, 0.1e-9)
+    clock = decision_clock(time)
+    wave = -0.43 + rate * time + kicked(time)
+    got = params.clocked_rate(time, wave, clock, 0.6, 2.95e-6, 3.95e-6 + 1e-9, 20)
+    assert got == pytest.approx(rate, rel=0.01)
+
+
+def test_clocked_rate_counts_its_clock_periods():
+    time = np.arange(0, 4e-6, 0.1e-9)
+    clock = decision_clock(time)
+    with pytest.raises(params.ParamError):
+        params.clocked_rate(time, 1e-3 * time, clock, 0.6, 2.95e-6, 3.95e-6 + 1e-9, 19)
+    with pytest.raises(params.ParamError):
+        params.clocked_rate(time, 1e-3 * time, np.full_like(time, 1.2), 0.6, 2.95e-6, 3.95e-6, 20)
+
+
+def droop_waves(tmp_path, gate_rate, storage_rate):
+    """Synthetic droop runs: the gate nodes 0.445 V apart and drifting at gate_rate, with no clock;
+    the storage nodes 0.43 V apart under the clock's kicks, drifting at storage_rate, with a
+    clock that starts at 1.975 us as in the storage run."""
+    slow = np.arange(0, params.GATE_STOP, 20e-9)
+    gate = write_wave(tmp_path / "droop_gate.dat",
+                      {"time": slow, "v(clk)": np.full_like(slow, 1.2), "g": -0.445 + gate_rate * slow})
+    fast = np.arange(0, params.STORE_STOP, 0.1e-9)
+    clock = np.where(fast < 1.975e-6, 1.2, decision_clock(fast))
+    kicks = np.where(fast < 1.975e-6, 0.0, kicked(fast))
+    storage = write_wave(tmp_path / "droop_storage.dat",
+                         {"time": fast, "v(clk)": clock, "s": -0.43 + storage_rate * fast + kicks})
+    return gate, storage
+
+
+@pytest.mark.parametrize("gate_rate, storage_rate", [(4.6, 8.5), (-7.2, -1.5)])
+def test_droop_figures_give_known_rates_with_their_signs(tmp_path, gate_rate, storage_rate):
+    gate, storage = droop_waves(tmp_path, gate_rate, storage_rate)
+    droop_g, droop_s = params.droop_figures(gate, storage)
+    assert droop_g == pytest.approx(gate_rate, rel=1e-3)
+    assert droop_s == pytest.approx(storage_rate, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_column", "short", "stopped_clock"])
+def test_droop_figures_refuse_a_bad_wave(tmp_path, damage):
+    gate, storage = droop_waves(tmp_path, 4.6, 8.5)
+    if damage == "missing":
+        storage = str(tmp_path / "absent.dat")
+    elif damage == "garbled":
+        lines = open(gate).read().splitlines()
+        lines[40] = lines[40].replace(" ", " x", 1)
+        open(gate, "w").write("\n".join(lines) + "\n")
+    elif damage == "no_column":
+        waves = params.read_columns(storage)
+        storage = write_wave(tmp_path / "droop_storage.dat", {"time": waves["time"], "v(clk)": waves["clk"]})
+    elif damage == "short":
+        waves = params.read_columns(gate)
+        keep = waves["time"] < 40e-6
+        gate = write_wave(tmp_path / "droop_gate.dat", {"time": waves["time"][keep], "g": waves["g"][keep]})
+    elif damage == "stopped_clock":
+        waves = params.read_columns(storage)
+        storage = write_wave(tmp_path / "droop_storage.dat", {"time": waves["time"], "v(clk)": np.full_like(waves["time"], 1.2),
+                                                              "s": waves["s"]})
+    with pytest.raises(params.ParamError):
+        params.droop_figures(gate, storage)
+
+
+def test_latch_stimulus_steps_down_once_a_clock_where_decisions_count():
+    ramp, clock, stop, (first, last), jump = params.latch_stimulus()
+    values = np.array(ramp.split(), dtype=float).reshape(-1, 2)
+    time = np.arange(0, stop, 0.5e-9)
+    level = np.interp(time, values[:, 0], values[:, 1])
+    edges = np.array([t for t in 25.5e-9 + params.TCLK * np.arange(int(stop / params.TCLK))
+                      if first < t < last - 24e-9])
+    seen = np.interp(edges, time, level)
+    # one LATCH_STEP lower at each counted falling edge but the last, which decides the last step twice
+    assert np.allclose(np.diff(seen)[:-1], -params.LATCH_STEP, atol=1e-9)
+    assert np.all(np.abs(np.diff(np.diff(values[:, 0]) >= 0)) <= 1) and np.all(np.diff(values[:, 0]) > 0)
+    # the clock runs at every counted edge and at the jump's decision, falling 25 ns after each rising edge
+    points = clock.replace("{vddd}", "1.2").split()
+    clk = np.interp(time, np.array(points[0::2], dtype=float), np.array(points[1::2], dtype=float))
+    assert np.all(np.interp(edges + 2e-9, time, clk) < 0.1)
+    assert np.interp(jump + 27e-9, time, clk) < 0.1 and np.interp(jump + 20e-9, time, clk) > 1.1
+    assert np.interp(jump - 1e-9, time, level) - np.interp(jump + 2e-9, time, level) == pytest.approx(params.JUMP_STEP)
+
+
+COMMON_KEYS = {"header": "h.spice", "netlist": "n.spice", "root": ".", "drop": 0.53}
+
+
+def fake_latch_deck(threshold_z, gain=11.7, t_l=5e-9):
+    """A stand-in for ngspice on the latch deck: reads the deck's ramp and clock PWLs and writes the
+    wave of an ideal latch, z = -gain (ramp - 0.6 V) with no lag, deciding z > threshold_z at each
+    falling edge, dec t_l later."""
+    def pwl(text, source):
+        line = next(line for line in text.splitlines() if line.startswith(source))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].replace("{vddd}", "1.2").split()
+        return np.array(values[0::2], dtype=float), np.array(values[1::2], dtype=float)
+
+    def run_deck(folder, name, text):
+        ramp_t, ramp_v = pwl(text, "Vramp")
+        clk_t, clk_v = pwl(text, "Vclk")
+        time = np.arange(0, clk_t[-1], 0.1e-9)
+        clock = np.interp(time, clk_t, clk_v)
+        z = -gain * (np.interp(time, ramp_t, ramp_v) - 0.6)
+        edges = params.falling_edges(time, clock, 0.6)
+        taken = np.interp(edges - 0.3e-9, time, z) > threshold_z
+        index = np.searchsorted(edges + t_l, time, side="right") - 1
+        dec = np.where(index >= 0, 1.2 * taken[np.maximum(index, 0)], 0.0)
+        wave = name.replace("param_", "") + ".dat"
+        write_wave(Path(folder) / wave, {"time": time, "v(clk)": clock, "v(dec)": dec, "z": z})
+        return [{"vddd": 1.2}]
+    return run_deck
+
+
+@pytest.mark.parametrize("threshold_z, runs", [(3e-3, 1), (-10e-3, 2), (15e-3, 2), (45e-3, 3), (-30e-3, 3)])
+def test_latch_run_moves_its_staircase_towards_the_threshold(tmp_path, monkeypatch, threshold_z, runs):
+    monkeypatch.setattr(params, "run_deck", fake_latch_deck(threshold_z))
+    vos_l, t_l = params.latch_run(str(tmp_path), COMMON_KEYS)
+    # decisions 0.47 mV apart at lp - ln: the threshold lies within half of that of their midpoint
+    assert vos_l == pytest.approx(-threshold_z, abs=0.24e-3)
+    assert t_l == pytest.approx(5e-9, abs=0.2e-9)
+    assert len(list(tmp_path.glob("latch*.dat"))) == runs
+
+
+@pytest.mark.parametrize("threshold_z", [80e-3, -60e-3])
+def test_latch_run_gives_up_beyond_its_staircases(tmp_path, monkeypatch, threshold_z):
+    monkeypatch.setattr(params, "run_deck", fake_latch_deck(threshold_z))
+    with pytest.raises(params.ParamError):
+        params.latch_run(str(tmp_path), COMMON_KEYS)

@@ -35,7 +35,12 @@ The bias (one per array) takes en at vddd level and level-shifts it to vdd itsel
 every bias current. The counter (rtl/counter.sv) takes clk, rst_n, en, az, cal, conv and dec and
 gives azo, dec_q, code[9:0], valid and range_err. code = k_sig - k_ref, clamped to 0..1023. valid
 needs a complete reference conversion since reset, an az that fell at least 768 clocks after en
-rose (or after reset was released with en high), and en high since.
+rose (or after reset was released with en high), and en high since. The reference conversion
+corrects a residual offset above -32 LSB together with offset plus delay below +31 LSB: the ramp
+stands at its start level through cal's first decision, so a delay of d clocks only shows decisions
+on that level and the lower end belongs to the offset alone (tb/logic_tb.sv cases at both ends).
+With the worst decision delay of 7 clocks (356.8 ns, ss_cold) the offset may span -32 to about +24
+LSB; the residual offsets of 30 seeds stay within -1.73 to 2.35 mV (3.5 to 4.7 LSB) at every corner.
 
 ## Timing
 
@@ -52,6 +57,7 @@ every rule below (bench/line.inc).
 | azo | az delayed 8 clocks by the counter | the preamp settles before its outputs are stored |
 | ramp 32 steps above its auto-zero level | at least 8 clocks before cal and before conv rise | no stale decision is counted (R2) |
 | cal | 64 clocks | the reference conversion |
+| conv | 1088 clocks for a full conversion | 1024 steps plus the correction range; the windowed decks run a window and count only its real steps |
 
 The architecture's plan gives the enable guard as 256 clocks; the product's counter has 768
 (rtl/counter.sv, parameter GUARD), since the array's ramp line was measured slower than the plan

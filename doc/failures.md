@@ -601,3 +601,34 @@ Cause: partly the new benches (the model command, about 6.5 core-minutes a corne
 decision deck; the flow about 2.5); the rest not traced: every deck of that run took 20 to 50 %
 longer than in the run before (column at tt 916 s against 614 s), with the same figures.
 Fix: none yet; listed in signoff/pending (ci_core_minutes).
+Attempts, each timed on this run's host with `signoff sim ... --corner tt` or a direct ngspice run:
+(1) transfer_mismatch moved onto the model's fpn rows: 3 seeds at ff_hot on the transistors instead
+of 5 at each corner, 12 runs of the transfer deck fewer (about 2.2 core-minutes each: three 450 mV
+runs at tt took 397 s of user time). (2) The model's block runs made cheaper (model/params.py: the
+step and latch runs shortened), since the fpn rows run them once for each of 50 samples. (3) The
+offset deck, the largest share (90 locked runs, 51 s each here against the 30 s noted above; 6309
+accepted time points in 4.3 us, 92% of the time in device loads, `rusage all` on sample 1 at tt):
+no cut that keeps its figures was found; the earlier attempts above (az 0.5 us, twice the slope,
+reltol) stand rejected. The figure of the final clean-clone run is in the datasheet and in
+signoff/pending.
+
+## The correction range's lower end belongs to the offset alone
+Seen: tb/logic_tb.sv with the model's offset and delay as stimulus (make logic-model, cases under
+"ends of the correction range"): -31.9 LSB of offset with no whole clock of delay counts k_ref = 2
+and reads valid, -32.1 LSB never arms (range_err); with 3 clocks of delay, -34.9 LSB of offset (offset
+plus delay -31.9 LSB) reads range_err. At the top, offset plus delay up to +30.9 LSB reads valid.
+Cause: the ramp stands at its start level from at least 8 clocks before cal until cal's first
+rising edge, so cal's first decision is taken on the same level as the sample before the phase that
+arms the counter, and a delay of d clocks only shows older decisions on that level.
+Fix: none in the RTL: with the worst decision delay of 7 clocks (356.8 ns at ss_cold) the offset may
+span -32 to about +24 LSB, which holds the residual offsets of every seed (within 5 mV, 10 LSB). The
+datasheet and design review R35 state the range so.
+
+## dec moved in one reset phase at tt with vdd above vddd
+Seen: the latch deck at tt with vdd 1.32 V and vddd 1.08 V (`signoff sim ... latch --corner tt`,
+schematic latch): dec_moves = 1 (dec crossed half of vddd within one clock-high phase, a swing of
+994 mV), while row latch_hold_supplies_apart was judged at ff_hot alone, where it reads 0. With vdd
+1.08 V and vddd 1.32 V at tt it reads 0, and no decision is wrong.
+Cause: not traced; a late stage-2 flip that the reset keepers did not hold (R27), at a corner that
+the row's reason took to be milder than ff_hot.
+Fix: none yet. The row now holds tt as well, so its miss is printed; listed in signoff/pending.
