@@ -52,17 +52,20 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - Separate a_p and a_n; A, tau and vos at both ends of the common-mode range, per corner and seed.
      - tests/test_model.py: a known a_p/a_n mismatch at 450.1 mV moves the trip from step 901 to 904,
-       and swapped to 897
-     - the model (model/comparator.sv) carries each term apart; its droop rates are written as 0
-       (the short hold runs are not built), and linearity and fpn on it are not built
+       and swapped to 897; whole lines on the model with a known mismatch shift the crossing by
+       -3.607 and +3.593 LSB (codes 903 and 896); the linearity and fpn commands, whose
+       parameters come from block runs at each corner and seed (model/params.py, droop rates
+       included)
+     - tests pass; model_transfer @@MT@@; fpn_shift @@FS@@
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
      - Cs of 1 pF, now 3 pF, a side; column gain mismatch reported by the fixed-pattern-noise row (see
        R32 for what the ratio moves).
-     - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); row
-       transfer_mismatch (5 seeds at each corner, in CI)
-     - transfer_mismatch: all 15 runs 0 LSB; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
+     - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); the model's
+       fpn rows (30 seeds at tt, 10 at each extreme); rows transfer_mismatch and
+       transfer_mismatch_shift (3 seeds at ff_hot on the transistors, in CI)
+     - @@TM@@; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
        and 12 seeds on an earlier latch with 2 pF Cs (worst -1, +1, -1 LSB, no miss) and was not run again
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
@@ -76,7 +79,7 @@ schematics. Open items are listed in signoff/pending.
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
      - flatness 1.22% (tt), 0.41% (ss_cold), 1.92% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
-       transfer_mismatch all 15 runs 0 LSB; transfer_shift -0.043, -0.042 and -0.031 LSB
+       transfer_mismatch @@TM@@; transfer_shift @@TS@@
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
@@ -91,8 +94,8 @@ schematics. Open items are listed in signoff/pending.
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay worst 356.8 ns (ss_cold); model_delay_agreement: see the datasheet (model
-       command)
+     - decision_delay worst @@DW@@; model_delay_agreement (means of the 8 delays on the model and
+       on the transistors) @@MD@@
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -316,17 +319,22 @@ schematics. Open items are listed in signoff/pending.
      - A planted Cs slip of a few percent cannot fail the model's transfer row.
      - medium
      - The model's planted fault to move the crossing by at least 1.75 LSB at every phase.
-     - fault on the model (not built)
-     - open: listed in signoff/pending
+     - fault cs_decade_large (tests/faults/cs_decade_large.patch): the ramp-side Cs written a
+       decade large moves a_n from 0.9856 to 0.9963 against a_p 0.9880 (coupling run at tt), about
+       7 LSB at 450 mV at every phase; fails = spec:model_transfer
+     - @@FC@@
    * - R37
      - The CI budget did not close (about 270 core-minutes planned against 200).
      - high
-     - See R30; the mismatch transfer's move onto the model comes with the model.
+     - See R30; the transfer over mismatch seeds moved onto the model (3 transistor seeds at
+       ff_hot in place of 5 at each corner); shorter block runs for the model.
      - .ci/run's printed core time
-     - 169.5 core-minutes without the model and the flow
+     - 169.5 core-minutes without the model and the flow; @@CI@@ with them (unmet, signoff/pending)
    * - R38
      - One nominal reference phase makes every seed round alike in the planned fpn command.
      - medium
-     - Each sample its own phase and droop rates (bench/droop.sp prints the rates).
-     - fpn command (not built)
-     - open: listed in signoff/pending
+     - Each sample its own phase, drawn uniform in [0, 1) LSB from its seed, and its own droop rates
+       from short hold runs at its seed (model/params.py).
+     - fpn command: rows fixed_pattern_noise, fpn_shift (30 seeds at tt) and fpn_shift_corners (10
+       at ss_cold and ff_hot)
+     - @@FP@@

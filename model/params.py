@@ -13,10 +13,11 @@ Each figure comes from a small ngspice deck of its own, on the netlist signoff g
   step a clock: vos_l from the storage-node difference at the falling edges either side of the
   first high decision, t_l from a later jump's falling edge to dec.
 - droop: two .tran runs of the column released as in a line (az, then azo 8 clocks later), the pixel
-  then falling 0.45 V from its reset level with the ramp at rest, so that the gate nodes stand
-  0.45 V apart as between the two crossings of a 450 mV line (bench/droop.sp's set-up, without the
-  array load): droop_g, the mean rate of inp - inn over a whole line's hold, and droop_s, the rate
-  of lp - ln with the clock running; each level averaged over a clock, as bench/droop.sp does.
+  then falling 0.45 V from its reset level (bench/droop.sp's set-up, without the array load):
+  droop_g, the charge the gate nodes lose over a line, as the change of inp - inn from before the
+  fall to after pixel and ramp return, the ramp having fallen 0.45 V over a line's hold as in a
+  signal conversion; and droop_s, the rate of lp - ln with the ramp at rest and the clock running;
+  each level averaged over a clock, as bench/droop.sp does.
 - noise: the noise command's own .noise decks (measure.noise), on the netlist without its core, since
   those decks include the schematic core with its estimated wire loads (the noise row is judged on
   the schematic): q_az = the sampling capacitors' kT/C at the gate nodes; q_azo = the noise frozen
@@ -48,6 +49,10 @@ NAMES = ("a_p", "a_n", "cm_drop_bot", "gain_top", "gain_bot", "tau_top", "tau_bo
 
 class ParamError(Exception):
     pass
+
+
+class JumpError(ParamError):
+    """The latch stood high before the latch run's jump: the wait level was not below its threshold."""
 
 
 COMMON = """{title}
@@ -220,20 +225,24 @@ echo "result vddd=$&vdigital"
 # 100 ns, azo 8 clocks later, then the pixel falls 0.45 V in 50 ns (as bench/droop.sp) with the ramp
 # at rest, through the pixel's and the ramp's line impedances.
 #
-# droop_g. inp - inn does not drift at one rate after the pixel falls: the cut-off side of the
-# pair settles for tens of microseconds (about 150 uV in the first microsecond, then 36, 9.4 and
-# 3.7 V/s over the microsecond from 0.8, 4.3 and 18 us after the fall) on top of a steady leak of
-# about 3.7 V/s on inn (tt, a 20 us run with the clock running). A slope over a few microseconds does not give the
-# line's drift: bench/droop.sp's 5 us after its 1 us settle read 14.9 V/s on this set-up at tt,
-# against a mean of 4.6 V/s over a line's hold; the difference over a line, 0.51 mV, is 1 LSB. So
-# droop_g is the mean rate over a whole line's hold with the inputs apart, 49.9 us (998 clocks,
-# design review R13) from 1 us after the fall: the levels at both ends, each averaged over a clock,
-# over the time between them, which makes the model's g t the drift of a 450 mV line between its
-# crossings. The run holds the clock high (reset), so ngspice takes 100 ns steps and the 52 us cost
-# 3.2 s of CPU at tt: the clock does not move the gate nodes (over 18 us a run with the clock
-# running and one with it held high drifted 131.9 and 131.8 uV at tt, 108.3 and 108.1 uV at
-# ss_cold), and 20 ns and 100 ns steps gave 4.67 and 4.66 V/s at tt, where 0.05 LSB over a line
-# (25 uV at the pixel) is 0.5 V/s.
+# droop_g. What a line's crossing sees is the charge that the gate nodes lose between its two
+# crossings, while the pixel stands 0.45 V down and the ramp falls to meet it. A run that holds the
+# gate nodes 0.45 V apart for the whole hold overstates it: the cut-off side of the pair settles for
+# tens of microseconds after the 0.45 V step (about 150 uV in the first microsecond, then 36, 9.4 and
+# 3.7 V/s over the microsecond from 0.8, 4.3 and 18 us after the fall at tt), and its mean rate over
+# 49.9 us, 4.63 / 4.01 / 7.17 V/s at tt / ss_cold / ff_hot, put the crossing shift of the model's
+# 450 mV whole-length line at 0.33 to 0.68 LSB on most seeds at tt (fpn in the clean-clone run of
+# commit c7f7da0), against 129 uV (0.26 LSB) of gate drift in the transistors' whole-length line at
+# ff_hot (row hold_shift_ff_hot). So the run follows a
+# line: the pixel falls 0.45 V, the ramp falls 0.45 V linearly over a line's hold, 49.9 us (998
+# clocks, design review R13), then both return to their starting levels together, and droop_g is the
+# change of inp - inn from before the fall to 1 us after the return, each level averaged over a
+# clock, over the time the inputs were apart. Back at the same bias the gate nodes hold the same
+# capacitances, so what is left is the charge that moved: leakage, not coupling. The run holds the
+# clock high (reset), so ngspice takes 100 ns steps (a few s of CPU): the clock does not move the
+# gate nodes (over 18 us a run with the clock running and one with it held high drifted 131.9 and
+# 131.8 uV at tt, 108.3 and 108.1 uV at ss_cold); 0.05 LSB over a line (25 uV at the pixel) is
+# 0.5 V/s.
 #
 # droop_s. lp - ln settles into the preamp's output clamp for about 2.3 us after the fall, then
 # drifts at a steady rate, which the clock sets: 1.54, 1.53, 8.52 V/s at tt, ss_cold, ff_hot over 3
@@ -246,9 +255,12 @@ echo "result vddd=$&vdigital"
 # tt; 0.05 LSB over a line is 6 V/s at lp - ln (25 uV at the pixel times the gain to the latch,
 # about 12).
 PIX_FALL = (600e-9, 650e-9)
-GATE_FROM = PIX_FALL[1] + 1e-6      # as bench/droop.sp's settle
+GATE_FROM = PIX_FALL[1] + 1e-6      # the ramp starts to fall, as conv starts after the pixel's move
 LINE_HOLD = 49.9e-6                 # a 450 mV line's reference crossing to its signal crossing
-GATE_STOP = GATE_FROM + LINE_HOLD + 2 * TCLK
+GATE_RETURN = GATE_FROM + LINE_HOLD + 2 * TCLK   # pixel and ramp back, over 50 ns
+GATE_BEFORE = PIX_FALL[0] - TCLK - 10e-9         # the clock-long window before the fall
+GATE_AFTER = GATE_RETURN + 50e-9 + 1e-6          # and 1 us after the return
+GATE_STOP = GATE_AFTER + 2 * TCLK
 K_STORE_CLOCK = 39                  # first clock period run in the storage run (falls at 1.975 us)
 STORE_FIT = 20                      # clock periods fitted
 STORE_FROM = (K_STORE_CLOCK + 20) * TCLK   # the first fitted period's rising edge, 20 clocks on
@@ -256,18 +268,18 @@ STORE_TO = STORE_FROM + STORE_FIT * TCLK
 K_STORE_END = int(round(STORE_TO / TCLK))  # the clock's last rising edge
 STORE_STOP = STORE_TO + 10e-9
 
-DROOP = COMMON + """* released as in a line; the pixel falls 0.45 V with the ramp at rest (bench/droop.sp without
-* the array load); clock: {clocking}
+DROOP = COMMON + """* released as in a line; the pixel falls 0.45 V (bench/droop.sp without the array load), the
+* ramp generator and the pixel as model/params.py gives them; clock: {clocking}
 Vclk clks 0 pwl({clock})
 Rclk clks clk 1k
 Vaz azs 0 pwl(0 {{vddd}} 100n {{vddd}} 101n 0)
 Vazo azos 0 pwl(0 {{vddd}} 500n {{vddd}} 501n 0)
 Raz azs az 1k
 Razo azos azo 1k
-Vramp rgen 0 0.6
+Vramp rgen 0 pwl({ramp})
 Rramp rgen ramp 2k
 Cramp ramp 0 5p
-Vpix pgen 0 pwl(0 0.9 {fall0} 0.9 {fall1} 0.45)
+Vpix pgen 0 pwl({pix})
 Rpix pgen pix 10k
 Cpix pix 0 1p
 Xcol pix ramp clk az azo dec vaz vbp vcm vrl vbl vdd vddd 0 column
@@ -406,6 +418,14 @@ def latch_decisions(time, clock, dec, z, threshold, start, stop):
     return np.interp(ramp + 24e-9, time, dec) > threshold, np.interp(ramp - 0.3e-9, time, z)
 
 
+def first_low(high):
+    """Index of the first low decision: the decisions before it follow stage 2's state from before
+    the staircase (a latch that stood high goes low only well below its threshold, doc/failures.md),
+    not the staircase; len(high) if there is none."""
+    low = np.nonzero(~np.asarray(high))[0]
+    return int(low[0]) if len(low) else len(high)
+
+
 def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
     """vos_l and t_l of the latch run.
 
@@ -418,9 +438,12 @@ def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
     """
     edges = falling_edges(time, clock, threshold)
     high, level = latch_decisions(time, clock, dec, z, threshold, start, stop)
+    word = "".join("1" if h else "0" for h in high)
+    first = first_low(high)
+    high, level = high[first:], level[first:]
     flips = np.nonzero(high[1:] != high[:-1])[0]
-    if len(flips) != 1 or high[0] or not high[-1]:
-        raise ParamError(f"the latch decisions do not rise once: {''.join('1' if h else '0' for h in high)}")
+    if len(high) < 2 or len(flips) != 1 or high[0] or not high[-1]:
+        raise ParamError(f"the latch decisions do not rise once: {word}")
     k = flips[0]
     vos_l = -(level[k] + level[k + 1]) / 2
     after = edges[edges > jump]
@@ -428,7 +451,7 @@ def latch_figures(time, clock, dec, z, threshold, start, stop, jump):
         raise ParamError("no falling edge after the latch run's jump")
     edge = after[0]
     if np.interp(edge, time, dec) > threshold:
-        raise ParamError("dec is high before the latch run's jump decision")
+        raise JumpError("dec is high before the latch run's jump decision")
     rising = np.nonzero((time > edge) & (time < edge + TCLK) & (dec > threshold))[0]
     if len(rising) == 0:
         raise ParamError("dec does not rise within a clock of the latch run's jump decision")
@@ -451,7 +474,7 @@ def clock_pwl(periods, stop):
     return " ".join(f"{t:.12g} {v}" for t, v in points)
 
 
-def latch_stimulus(shift=0, steps=LATCH_STEPS):
+def latch_stimulus(shift=0, steps=LATCH_STEPS, deeper=0):
     """The latch run's ramp generator and clock: the ramp rises LATCH_RISE + shift steps at rising
     edge K_RISE, falls one step a clock from the next rising edge for `steps` clocks, returns to
     LATCH_BACK + shift steps above 0.6 V after the last step's decisions, and jumps down JUMP_STEP
@@ -466,10 +489,11 @@ def latch_stimulus(shift=0, steps=LATCH_STEPS):
         points.append((t + 1e-9, level))
     k_end = K_RISE + 1 + steps            # its falling edge decides the last step a second time
     end = (k_end + 1) * TCLK
-    back = 0.6 + (LATCH_BACK + shift) * LATCH_STEP
+    back = 0.6 + (LATCH_BACK + deeper + shift) * LATCH_STEP
     k_jump = k_end + 1 + RECOVER
     jump = k_jump * TCLK
-    points += [(end, level), (end + 1e-9, back), (jump, back), (jump + 1e-9, back - JUMP_STEP)]
+    points += [(end, level), (end + 1e-9, back), (jump, back),
+               (jump + 1e-9, back - JUMP_STEP - deeper * LATCH_STEP)]
     stop = jump + 80e-9
     periods = list(range(K_LATCH_CLOCK, k_end + 1)) + list(range(k_jump - PRE_JUMP, k_jump + 1))
     ramp = " ".join(f"{t:.12g} {v:.12g}" for t, v in points)
@@ -479,10 +503,11 @@ def latch_stimulus(shift=0, steps=LATCH_STEPS):
 def latch_run(folder, common):
     """vos_l and t_l: the latch run; while its decisions stand all high (the threshold lies below
     the staircase, or the latch never went low) or all low (above it), run again with a staircase
-    LATCH_WIDE steps long, moved the way the decisions point, at most LATCH_TRIES runs."""
-    shift, steps, direction = 0, LATCH_STEPS, 0
-    for run in range(LATCH_TRIES):
-        ramp, clock, stop, counted, jump = latch_stimulus(shift, steps)
+    LATCH_WIDE steps long, moved the way the decisions point, at most LATCH_TRIES runs; and once more
+    with a deeper jump if the latch still stood high before the jump (JumpError)."""
+    shift, steps, direction, deeper = 0, LATCH_STEPS, 0, 0
+    for run in range(LATCH_TRIES + 1):
+        ramp, clock, stop, counted, jump = latch_stimulus(shift, steps, deeper)
         name = "latch" if run == 0 else f"latch_{run + 1}"
         latch = run_deck(folder, "param_" + name, LATCH.format(
             title="model parameters: latch", ramp=ramp, clock=clock, stop=f"{stop:.6g}", name=name,
@@ -494,8 +519,19 @@ def latch_run(folder, common):
                 raise ParamError(f"{name}.dat lacks {column}")
         args = (waves["time"], waves["clk"], waves["dec"], waves["z"], latch["vddd"] / 2)
         high, _ = latch_decisions(*args, *counted)
+        high = high[first_low(high):]
         if np.any(high) and not np.all(high):
-            return latch_figures(*args, *counted, jump)
+            try:
+                return latch_figures(*args, *counted, jump)
+            except JumpError:
+                # a latch that stood high holds it well below its threshold: once more, the jump
+                # from LATCH_BACK steps further down and as many steps longer (one run at most)
+                if deeper:
+                    raise
+                deeper = LATCH_BACK
+                continue
+        if len(high) == 0:
+            high = np.ones(1, dtype=bool)    # never low: all high
         way = 1 if np.all(high) else -1
         if direction == -way:
             raise ParamError("the latch decisions stand all high on one staircase, all low on the next")
@@ -553,8 +589,8 @@ def droop_figures(gate_path, storage_path):
         for name in names:
             if name not in waves:
                 raise ParamError(f"{path} lacks {name}")
-    first, last = held_levels(gate["time"], gate["g"], [GATE_FROM, GATE_FROM + LINE_HOLD], TCLK)
-    droop_g = (last - first) / LINE_HOLD
+    first, last = held_levels(gate["time"], gate["g"], [GATE_BEFORE, GATE_AFTER], TCLK)
+    droop_g = (last - first) / (GATE_RETURN - PIX_FALL[1])
     clock = storage["clk"]
     if np.ptp(clock) <= 0:
         raise ParamError(f"{storage_path}: the clock does not run")
@@ -566,14 +602,18 @@ def droop_figures(gate_path, storage_path):
 
 def droop_decks(common):
     """The two droop runs' decks: (name, text)."""
-    fall = {"fall0": f"{PIX_FALL[0]:.6g}", "fall1": f"{PIX_FALL[1]:.6g}"}
+    fall0, fall1 = (f"{t:.9g}" for t in PIX_FALL)
+    back0, back1 = f"{GATE_RETURN:.9g}", f"{GATE_RETURN + 50e-9:.9g}"
+    held = {"pix": f"0 0.9 {fall0} 0.9 {fall1} 0.45", "ramp": "0 0.6"}
+    line = {"pix": f"0 0.9 {fall0} 0.9 {fall1} 0.45 {back0} 0.45 {back1} 0.9",
+            "ramp": f"0 0.6 {GATE_FROM:.9g} 0.6 {GATE_FROM + LINE_HOLD:.9g} 0.15 {back0} 0.15 {back1} 0.6"}
     gate = DROOP.format(title="model parameters: gate-node droop", name="droop_gate", wave="g",
                         clocking="held high (reset) throughout", clock=clock_pwl([], GATE_STOP),
-                        stop=f"{GATE_STOP:.6g}", tmax="100n", **fall, **common)
+                        stop=f"{GATE_STOP:.6g}", tmax="100n", **line, **common)
     storage = DROOP.format(title="model parameters: storage-node droop", name="droop_storage",
                            wave="s", clocking="held high, then running from 1.975 us",
                            clock=clock_pwl(range(K_STORE_CLOCK, K_STORE_END), STORE_STOP),
-                           stop=f"{STORE_STOP:.6g}", tmax="5n", **fall, **common)
+                           stop=f"{STORE_STOP:.6g}", tmax="5n", **held, **common)
     return [("param_droop_gate", gate), ("param_droop_storage", storage)]
 
 

@@ -429,12 +429,19 @@ def test_clocked_rate_counts_its_clock_periods():
 
 
 def droop_waves(tmp_path, gate_rate, storage_rate):
-    """Synthetic droop runs: the gate nodes 0.445 V apart and drifting at gate_rate, with no clock;
+    """Synthetic droop runs: the gate nodes apart while the pixel is down and drifting at gate_rate
+    then, with no clock;
     the storage nodes 0.43 V apart under the clock's kicks, drifting at storage_rate, with a
     clock that starts at 1.975 us as in the storage run."""
     slow = np.arange(0, params.GATE_STOP, 20e-9)
+    # the gate run: coupling moves inp - inn by -0.445 V while the pixel is down, less as the ramp
+    # falls, and returns; the drift accrues only while the inputs are apart
+    apart = (slow > params.PIX_FALL[1]) & (slow < params.GATE_RETURN)
+    ramp = np.clip((slow - params.GATE_FROM) / params.LINE_HOLD, 0, 1)
+    drift = gate_rate * np.clip(slow - params.PIX_FALL[1], 0, params.GATE_RETURN - params.PIX_FALL[1])
     gate = write_wave(tmp_path / "droop_gate.dat",
-                      {"time": slow, "v(clk)": np.full_like(slow, 1.2), "g": -0.445 + gate_rate * slow})
+                      {"time": slow, "v(clk)": np.full_like(slow, 1.2),
+                       "g": 1e-4 + np.where(apart, -0.445 * (1 - ramp), 0.0) + drift})
     fast = np.arange(0, params.STORE_STOP, 0.1e-9)
     clock = np.where(fast < 1.975e-6, 1.2, decision_clock(fast))
     kicks = np.where(fast < 1.975e-6, 0.0, kicked(fast))

@@ -37,10 +37,8 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 
 The figures below come from the clean-clone run of `.ci/run` named in doc/datasheet.md, with the core
 (preamp, storage capacitors, latch) extracted from its drawn layout and the sampler and bias as
-schematics; the noise estimate and the latch deck run on the schematic. Every locked and project row
-is met at every corner it names, but row logic_bench, whose bench is not built yet. The stretch row on
-the analog supply current's variation misses its 10% aim at ss_cold, and the whole run took 246.8
-core-minutes against the project's 200; signoff/pending lists them, and what is not built yet.
+schematics; the noise estimate and the latch deck run on the schematic; the model's rows run the
+real-number model with parameters from block runs of those netlists. @@VERDICT@@
 
 | figure | limit | worst corner | tt | bench |
 |---|---|---|---|---|
@@ -48,7 +46,7 @@ core-minutes against the project's 200; signoff/pending lists them, and what is 
 | the same with a stale high decision at each cal (R2) | within 1.5 LSB | | 0, 0 LSB | column_stale |
 | transfer error at 50, 250, 450 mV | within 1.5 LSB | 0 LSB at every corner | 0, 0, 0 LSB | transfer |
 | crossing shift between the conversions, 450 mV line (R26) | within 0.5 LSB | -0.043 LSB (tt) | -0.043 LSB | transfer |
-| transfer error at 450 mV over 5 mismatch seeds a corner (C1) | within 1.5 LSB | 0 LSB in all 15 runs | 0 LSB | transfer |
+| transfer error and crossing shift at 450 mV over 3 mismatch seeds at ff_hot, the model's worst corner (C1) | within 1.5 LSB; within 0.5 LSB | @@TM@@ | | transfer |
 | one 450 mV line with its whole-length signal ramp (R13): code error, crossing shift | within 1.5 LSB; within 0.5 LSB | 0 LSB; 0.312 LSB (ff_hot only) | | hold |
 | vaz and vrl settling when the first az and azo fall, array as built (R24) | 1 mV | 0.032 mV (ss_cold) | 0.023 mV | column |
 | en dropped within a line: that line's valid, the next line's error (R15) | 0; within 1.5 LSB | | 0; 0 LSB | column_enable |
@@ -63,21 +61,26 @@ core-minutes against the project's 200; signoff/pending lists them, and what is 
 | phase margin, four loops at two loads each (vcm, vaz, vrl, preamp tail) | 45 deg | 70.5 deg (ff_hot) | 72.6 deg | cmloop |
 | bias start-up, after enable and after a supply ramp | 10 us | 9.66 us (ss_cold) | 8.44 us | startup |
 | the same with vdd 1.32 V and vddd 1.08 V (R21) | 10 us | 7.78 us (ff_hot) | | startup |
-| latch with the supplies apart: wrong decisions; dec moving while clk is high (R27) | 0; 0 | 0; 0 | | latch |
+| latch with the supplies apart: wrong decisions; dec moving while clk is high (R27) | 0; 0 | 0; @@LH_W@@ | @@LH_T@@ | latch |
 | counter reset test, unknown outputs | 0 | | 0 | reset |
 | drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.59 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
 | drawn core area | reported | 20,785 um2 | | core.toml |
-| model against transistors, mean delay of 8 crossings: misfit over the larger of 15% and 50 ns | at most 1 | 0.375 (ff_hot) | 0.125 | model |
+| model against transistors, mean delay of 8 crossings: misfit over the larger of 15% and 50 ns | at most 1 | @@MD_W@@ | @@MD_T@@ | model |
+| model: worst corrected code error over 4095 inputs in quarter-LSB steps | within 1.5 LSB (project) | @@MT_W@@ | @@MT_T@@ | linearity |
+| model: INL, DNL (endpoint fit, from the transition levels) | reported | @@ID_W@@ | @@ID_T@@ | linearity |
+| model: fixed-pattern noise at 450 mV, sigma of 30 seeds | aim 0.5 LSB | | @@FPN@@ | fpn |
+| model: crossing shift of each seed's whole-length 450 mV line, 30 seeds at tt, 10 at each extreme | within 0.5 LSB (project) | @@FS_W@@ | @@FS_T@@ | fpn |
+| logic bench: the counter around the model, failed checks | 0 | | @@LB@@ | logic |
 | counter through the stock OpenROAD flow: route violations; slack slow, fast | 0; at least 0 ns | 0; 0.271, 0.115 ns | | flow |
-| counter area, power at 20 MHz (typical) | reported | 4447 um2, 68.9 uW | | flow |
+| counter area, power at 20 MHz (typical, the logic bench's activity) | reported | @@CNT@@ | | flow |
+| column area: drawn core, sampling capacitors and counter | reported | @@COLUMN_AREA@@ | | |
+| planted faults caught (vcm ladder, crossed pair half, Cs a decade large, guard one clock short) | 4 of 4 | @@FAULTS@@ | | faults |
 
 Offsets are before digital correction; code and transfer errors are after it. The crossings of the
 specification's ranges (supplies apart, fast and hot at 1.08 V, passives against transistors) were
 run outside CI by `make crossings` (doc/crossings.md), and the 450 mV transfer over mismatch seeds by
 `make transfer-seeds` (doc/transfer_seeds.md, which did not finish all 30 seeds); both records come
-from earlier versions of the latch and the capacitors and were not run again. Not built yet: the
-full conversions, linearity and fixed-pattern noise on the real-number model, its droop rates, the
-logic bench around the model, and the fault that needs the model.
+from earlier versions of the latch and the capacitors and were not run again.
 
 ## Use
 
@@ -89,6 +92,7 @@ is listed in signoff/pending.
 ```
 make layout     # the drawn core from layout/core.tcl into build/layout/core.gds
 make column     # the whole column at tt on the extracted core: two windowed lines, printing the codes
+make logic      # the counter's unit bench, reset test, cosim, and the logic bench around the model
 make check      # what CI runs: counter build, logic benches, Python tests, the layout, then
                 # signoff run on signoff/core.toml and on signoff/groundquiet.toml, whole
 make crossings       # outside CI: each block's shortest bench at the crossings of the ranges

@@ -70,7 +70,12 @@ assumed.
 | column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
 | transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | crossing shift between the conversions, 450 mV line (LSB) | within 0.5 (project) | -0.043 | -0.042 | -0.031 |
-| transfer error at 450 mV, 5 mismatch seeds (LSB) | within 1.5 | 0 | 0 | 0 |
+| transfer error / crossing shift at 450 mV, 3 mismatch seeds (LSB) | within 1.5 / 0.5 (project) | | | @@TMC@@ |
+| model: worst corrected code error over 4095 inputs, quarter-LSB steps (LSB) | within 1.5 (project) | @@MTC@@ |
+| model: INL / DNL, endpoint fit (LSB) | reported | @@IDC@@ |
+| model: crossing shift of a whole-length 450 mV line, worst of 30 / 10 / 10 seeds (LSB) | within 0.5 (project) | @@FSC@@ |
+| model: fixed-pattern noise at 450 mV, sigma of 30 seeds (LSB) | aim 0.5 | @@FPNC@@ | | |
+| model: mean decision delay against the transistors' (delay_misfit) | 1 | @@MDC@@ |
 | whole-length 450 mV line, hold: code error / crossing shift (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.312 |
 | vaz and vrl error when the first az and azo fall (mV) | 1 (project) | 0.023 | 0.032 | 0.010 |
 | preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.59 / 10.79 |
@@ -155,46 +160,83 @@ capacitors (2 x 3 pF, about 2000 um2 each) and the bias are not drawn.
 ## Real-number model
 
 model/comparator.sv models one column (sampler, preamp, output storage, latch) in Icarus, event by
-event; model/params.py takes its parameters from block runs of the netlists at the corner (AC for
-a_p and a_n, DC for A and vos_p, a step for tau and the storage divider, latch runs for vos_l and
-t_l, the noise decks for the noise terms). The model command runs 8 crossings over one clock
-period on the model and on the transistors' decision deck. Scratch runs of the command (`signoff
-sim` with the model bench, extracted core) gave these figures, and the clean-clone run of commit
-5b135db gave the same:
+event and exact between events; it drives rtl/counter.sv as the transistors do. model/params.py
+takes every parameter from block runs of the netlists at the corner and seed that signoff gives
+(the drawn core's extraction): AC for a_p and a_n; DC for A and vos_p at both ends of the input
+range; a step for tau and the storage divider; latch runs for vos_l and t_l; two hold runs, the
+pixel 0.45 V below its reset level, for the droop rates (droop_g the mean rate of inp - inn over a
+whole line's 49.9 us hold, droop_s the clock-averaged rate of lp - ln); and the noise decks for the
+noise terms. Each command writes its parameter file into its own run folder. Figures from the
+clean-clone run named below (model, extracted core):
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| mean delay, model / transistors (ns) | 272.4 / 278.6 | 322.4 / 334.9 | 222.4 / 241.1 |
-| delay_misfit (limit 1: the difference over the larger of 15% and 50 ns) | 0.125 | 0.249 | 0.375 |
-| preamp gain A, top / bottom | 12.14 / 12.29 | 13.99 / 14.05 | 10.60 / 10.80 |
-| preamp tau, top / bottom (ns) | 154.3 / 156.4 | 188.6 / 190.3 | 128.9 / 130.8 |
-| latch vos_l (mV) / t_l (ns) | -4.18 / 16.4 | -7.22 / 18.5 | -0.98 / 14.9 |
+@@MODEL_TABLE@@
 
-Per crossing the model equals the transistors within 0.05 ns, except where it decides one clock
-early (one crossing at tt and ss_cold, three at ff_hot): its latch threshold comes from a slow
-staircase, while the transistors' depends on how fast the input moves. The droop rates are zero in
-this cut; full conversions, linearity and fixed-pattern noise on the model are not built yet.
+The model command runs the decision deck's 8 crossings, spread over one clock period, on the
+model and on the transistors (bench/decision.sp inside the command), at each corner:
+
+@@DELAY_TABLE@@
+
+Per crossing the model follows the transistors to within a clock; where it decides one clock
+early, its latch threshold comes from a slow staircase, while the transistors' latch has a dead zone
+and hysteresis that depend on how the input moves (doc/failures.md). The droop rates do not move
+the 8 delays: the drift from az to those crossings is 7 to 56 uV at tt, under a step.
+
+## Linearity and fixed-pattern noise on the model
+
+The linearity command runs 4095 whole lines on the model at each corner, 0 to 511.75 mV in
+quarter-LSB steps, each line with its own 64-step reference conversion and a full 1088-clock signal
+conversion, noise off, at the model's own reference phase. INL and DNL come from the code
+transition levels with an endpoint fit; the transitions are located to a quarter LSB, so INL and DNL
+read in quarter-LSB steps. The corrected code error is code - vin/LSB; at quarter-LSB inputs the two
+quantizations leave 0 to 0.75 LSB even with no shift.
+
+@@LIN_TABLE@@
+
+![Model at tt: code error over the sweep, INL and DNL](linearity.png)
+
+The fpn command runs, for each mismatch seed, the block runs at that seed and one 450 mV line
+whose signal ramp runs its whole length, noise off. Each sample gets its own reference-crossing
+phase, drawn uniform in [0, 1) LSB from its seed (numpy default_rng(seed)): with one nominal phase
+every seed would round alike (design review R38), and the residual offset's sigma of about 1.4 LSB
+spreads the real phases over the whole step. The phase is applied as the ramp standing that fraction
+of a step below its staircase in both conversions.
+
+@@FPN_TABLE@@
+
+The transistors check the model's worst corner: rows transfer_mismatch and transfer_mismatch_shift
+run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: @@TM@@.
 
 ## Counter
 
 flow/run.sh takes rtl/counter.sv through the stock OpenROAD flow on sg13g2_stdcell with a 50 ns
 clock (slow and fast Liberty corners, 5% derate), then times the routed block in one OpenSTA
 session for each corner and reports its power at the typical corner, with switching activity from
-the counter's unit bench (tb/counter_tb.sv) run at 20 MHz on the routed gates. The counter's clears
-from its own enable synchroniser are timed as recovery and removal. Figures from the clean-clone
-run of commit 5b135db (the same as a `signoff sim` run of the flow bench before it):
+the logic bench (tb/logic_tb.sv, the counter around the real-number model) run at 20 MHz on the
+routed gates. The counter's clears from its own enable synchroniser are timed as recovery and
+removal. Figures from the clean-clone run named below:
 
-| figure | limit | value |
-|---|---|---|
-| route violations after detailed routing | 0 | 0 |
-| worst setup or hold slack, slow / fast corner (ns) | at least 0 | 0.271 / 0.115 |
-| standard-cell area (um2) | reported | 4447 (306 cells, 42 flops) |
-| power at 20 MHz, typical (uW) | reported | 68.9 (flops 51.5, clock tree 14.6) |
+@@FLOW_TABLE@@
 
 The counter's power is not part of the column power row (the specification excludes it) and is
-about seven times the column's analog power; its activity comes from the unit bench, not yet from
-the logic bench around the model. rst_n clears most flops directly, with no synchroniser, so its
-release must come from the clock, as in the benches.
+about seven times the column's analog power. rst_n clears most flops directly, with no
+synchroniser, so its release must come from the clock, as in the benches.
+
+tb/logic_tb.sv checks the counter around the model, each case with the model's offset, delay and
+noise as its stimulus (tb/logic_params.txt): codes 0, 1, 511, 512 and 1023 and inputs over the
+range; both ends of the correction range and one step beyond each; stale high decisions at cal and
+at conv, a reference conversion that never trips and single high decisions inside each phase; a
+reset within a line, en low in each phase, az falling 767 and 768 clocks after en and after reset;
+and 32 lines with the model's noise on (0.2 LSB per decision), whose codes stay within 2 LSB of vin.
+@@LOGIC@@
+
+## Areas
+
+| part | area (um2) | source |
+|---|---|---|
+| core (preamp, storage capacitors, latch), bounding box of the drawn layout | @@CORE_AREA@@ | signoff/core.toml |
+| sampling capacitors, two cap_cmim plates of 44.7 x 44.7 um | 3,996 | circuit/sampler.spice (not drawn) |
+| counter, standard cells | @@COUNTER_AREA@@ | the flow |
+| column, the sum of the three (the sampler's switches, the wiring between the parts and the column's share of the bias not included) | @@COLUMN_AREA@@ | |
 
 ## Plots
 
@@ -205,6 +247,8 @@ near 42.0 us and the windowed signal conversion near 47.7 us; the counter's raw 
 code 900 (doc/plots.py, from the column run at tt of the run named below, extracted core).
 
 ![Decision delay over one clock period](decision_delay.png)
+
+doc/plots.py makes all three plots (`make plots`) from the tt runs of the run named below.
 
 ## Source of the figures
 

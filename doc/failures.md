@@ -632,3 +632,91 @@ schematic latch): dec_moves = 1 (dec crossed half of vddd within one clock-high 
 Cause: not traced; a late stage-2 flip that the reset keepers did not hold (R27), at a corner that
 the row's reason took to be milder than ff_hot.
 Fix: none yet. The row now holds tt as well, so its miss is printed; listed in signoff/pending.
+
+## bench/droop.sp's 5 us window does not give a line's drift
+Seen: with bench/droop.sp's stimulus but no array load and the clock running for 20 us after the
+pixel's fall (scratch ngspice runs of model/params.py's droop set-up on the model bench's netlist),
+inp - inn drifts at a falling rate: 36, 9.4 and 3.7 V/s over the microsecond from 0.8, 4.3 and 18 us
+after the fall at tt. droop.sp's own figure (levels 1 and 6 us after the fall) reads 14.9 / 12.8 /
+18.3 V/s at tt / ss_cold / ff_hot, while the mean over a 49.9 us hold is 4.6 / 4.0 / 7.2 V/s; over a
+line the difference is about 0.5 mV, 1 LSB. In the same window lp - ln is still settling into the
+preamp's output clamp (-66 / -155 / -3.7 V/s, against a steady 1.5 / 1.5 / 8.5 V/s from 3 us on).
+Cause: the cut-off side of the pair settles for tens of microseconds after the 0.45 V step, on top
+of a steady leak on inn of about 3.7 V/s at tt; the clamp's approach takes about 2.3 us.
+Fix: model/params.py takes droop_g as the mean over a whole 49.9 us hold (clock held high, which
+moves the gate nodes by under 0.2 uV over 18 us) and droop_s from a clocked window from 2.3 us after
+the fall. bench/droop.sp itself is unchanged; its figure is the early rate, and no row reads it.
+
+## Mismatch samples put the latch threshold outside the model's latch staircase
+Seen: the latch run of model/params.py alone on four mismatch samples at tt: with a 32-step
+staircase (lp - ln from about -5 to +10 mV) sample 1 stood all high and sample 4 all low; the
+earlier run (-12.7 to +9.5 mV) would have missed sample 4 as well.
+Cause: the latch's threshold spread over mismatch, with its hysteresis on sample 1.
+Fix: the latch run retries with a 64-step staircase moved the way the decisions point: sample 1
+reads vos_l -0.33 mV and sample 4 -19.15 mV (73 and 82 s of CPU instead of 22 s).
+
+## The latch has a dead zone and hysteresis that the model does not
+Seen (latch runs of model/params.py at tt): lp - ln's kick from stage 1 changes sign near -1 mV
+(stage 1's own balance), but dec first goes high only at +3.85 mV; in between, decisions set stage 2
+at the clock's rising edge or glitch dec up for about a nanosecond. On mismatch sample 1 a latch that
+stood high went low only at -11 mV and rose again at +0.3 mV.
+Cause: stage 2 flips only when stage 1 disagrees with it strongly enough within the low phase.
+Fix: none; the model takes vos_l at the counter's sampling instant on a slow upward staircase, as
+the line's crossings approach it. It is why the model decides one clock early at some crossings
+(datasheet, real-number model).
+
+## fixed_pattern_noise has few nonzero codes to take a sigma of
+Seen: the fpn command at tt over mismatch samples 1 to 3 (`signoff sim ... fpn --corner tt
+--samples 3`): code_error_lsb 0 in all three, shift_lsb 0.028 to 0.134 LSB, phase_lsb 0.086 to
+0.512; the locked row read "not measured" over those three.
+Cause: at 450 mV (whole LSBs, noise off) a sample's code error is -1 only where its drawn phase falls
+below its shift, about one sample in ten at these shifts (design review R26).
+Fix: none needed in the design; the row is a stretch row, and fpn_shift holds the shift itself on
+every sample.
+
+## The model's gate droop from a run that held the inputs apart overstated a line's drift
+Seen: the clean-clone run of commit c7f7da0 (stopped once its fpn runs had ended): the fpn command's
+whole-length 450 mV lines read crossing shifts of 0.33 to 0.68 LSB on most of the 30 seeds at tt
+and 0.41 to 0.49 at ss_cold; the model's nominal line at tt read 0.50 LSB (linearity command,
+shift_lsb), while the transistors' whole-length line at ff_hot, where leakage is largest, shows
+129 uV (0.26 LSB) on the gate nodes (row hold_shift_ff_hot, 0.312 LSB in all).
+Cause: droop_g was the mean rate of inp - inn over 49.9 us with the pixel 0.45 V down and the ramp
+at rest, so one side of the pair stood cut off for the whole hold; in a line the ramp falls to meet
+the pixel, and the settling of the cut-off side is not charge that the crossing loses.
+Fix: droop_g from a run that follows a line (the ramp falls 0.45 V over the 49.9 us hold) and
+returns both inputs to their starting levels: the change of inp - inn at the same bias is the
+charge that moved (model/params.py). The nominal line then reads 0.131 LSB at tt, 0.123 at ss_cold
+and 0.377 at ff_hot (linearity command, scratch run of this tree), against the transistors' 0.312
+at ff_hot.
+
+## The model's latch run failed on three mismatch samples
+Seen: the same clean-clone run: fpn stopped at tt samples 16, 20 and 22 with "the latch decisions
+do not rise once" (10000...0111, 11000...0111), and at ss_cold sample 3 with "dec is high before
+the latch run's jump decision".
+Cause: a latch that stood high before the staircase goes low only well below its threshold
+(hysteresis, entry above), so the first decisions follow its earlier state, and the jump's wait
+level was not low enough to bring it down.
+Fix: the decisions before the first low one are not counted, and a latch that stands high before
+the jump runs once more with the wait level LATCH_BACK steps deeper and the jump as much longer
+(model/params.py). Samples 16 and 3 then read shift 0.194 and 0.017 LSB (scratch runs on their
+headers and netlists).
+
+## One mismatch seed moves the model's crossing by 2 LSB: the preamp gain across the range
+Seen: fpn at tt, sample 26: code 902 for 900, shift -2.03 LSB, the other 29 seeds within -0.058 to
+0.312 LSB (`signoff sim signoff/groundquiet.toml fpn linearity -j 8`, scratch run of this tree).
+Its gain runs read 15.58 at the top of the input range and 20.11 at the bottom (nominal 12.14 and
+12.29) with an offset of -3.64 and -3.52 mV: the output offset stored at az is -56.7 mV and the one at
+the signal crossing -70.8 mV, 14 mV apart, 1.4 LSB at the pixel once divided by the gain; the other
+seeds' gains move by 0 to 3% across the range.
+Cause: not traced; the second plan review's C1 (the preamp offset against the gain change across the
+input range), at a seed whose devices take the preamp near the edge of a region at the bottom of the
+range. The transistors' transfer deck runs other draws for the same seed numbers (its instances come
+in another order), so this seed has not run on a transistor line.
+Fix: none yet; row fpn_shift is listed in signoff/pending.
+
+## The model's fast hot crossings sit just over half an LSB on three seeds
+Seen: the same scratch run at ff_hot: shifts 0.5655, 0.5430 and 0.5426 LSB at samples 1, 2 and 7,
+the others 0.233 to 0.491 (row fpn_shift_corners); ss_cold 0.017 to 0.211.
+Cause: leakage on the held nodes over a whole line at 100 C; the model's nominal line reads 0.377
+LSB against the transistors' 0.312, so part of the margin may be the model's.
+Fix: none yet; listed in signoff/pending.
