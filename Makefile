@@ -9,7 +9,7 @@ COUNTER_RTL := rtl/counter.sv
 # enable guard of the counter built for benches that start the bias from its operating point
 SHORT_GUARD := 16
 
-.PHONY: all rtl column logic logic-bench logic-reset logic-cosim logic-model test check clean plots
+.PHONY: all rtl column logic logic-bench logic-reset logic-cosim logic-model logic-run test check clean plots
 .PHONY: layout layout-png
 
 all: rtl
@@ -47,10 +47,16 @@ logic: logic-bench logic-reset logic-cosim logic-model
 logic-bench: build/rtl/counter_tb.vvp
 	$(VVP_RUN) $<
 
-# the counter around the model, its stimulus from tb/logic_params.txt; last line "failures = N",
-# exit 1 on any failure or on a missing or garbled parameter file
-logic-model: build/rtl/logic_tb.vvp tb/logic_params.txt
+# the counter around the model, its stimulus from tb/logic_params.txt; last line "failures = N".
+# logic-run is row logic_bench's command: it exits nonzero only when the bench cannot run (a
+# missing or garbled parameter file, the watchdog), so that a failed check is read as N > 0;
+# logic-model also fails on N > 0.
+logic-run: build/rtl/logic_tb.vvp tb/logic_params.txt
 	$(VVP_RUN) $< +params=tb/logic_params.txt
+
+logic-model: build/rtl/logic_tb.vvp tb/logic_params.txt
+	$(VVP_RUN) $< +params=tb/logic_params.txt > build/rtl/logic_tb.log; status=$$?; \
+	  cat build/rtl/logic_tb.log; test $$status -eq 0 && grep -q '^failures = 0$$' build/rtl/logic_tb.log
 
 # last line "unknown_outputs = N", exit 1 on any
 logic-reset: build/rtl/reset_tb.vvp

@@ -56,7 +56,7 @@ schematics. Open items are listed in signoff/pending.
        -3.607 and +3.593 LSB (codes 903 and 896); the linearity and fpn commands, whose
        parameters come from block runs at each corner and seed (model/params.py, droop rates
        included)
-     - tests pass; model_transfer @@MT@@; fpn_shift @@FS@@
+     - tests pass; model_transfer met at every corner (worst -1, -1 and +0.75 LSB at tt, ss_cold and ff_hot); fpn_shift -2.03 LSB at seed 26 at tt (unmet, listed), the other 29 seeds within -0.058 to 0.312 LSB
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
@@ -65,7 +65,7 @@ schematics. Open items are listed in signoff/pending.
      - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); the model's
        fpn rows (30 seeds at tt, 10 at each extreme); rows transfer_mismatch and
        transfer_mismatch_shift (3 seeds at ff_hot on the transistors, in CI)
-     - @@TM@@; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
+     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
        and 12 seeds on an earlier latch with 2 pF Cs (worst -1, +1, -1 LSB, no miss) and was not run again
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
@@ -79,7 +79,7 @@ schematics. Open items are listed in signoff/pending.
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
      - flatness 1.22% (tt), 0.41% (ss_cold), 1.92% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
-       transfer_mismatch @@TM@@; transfer_shift @@TS@@
+       transfer_mismatch transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; transfer_shift -0.043, -0.042 and -0.031 LSB
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
@@ -94,8 +94,8 @@ schematics. Open items are listed in signoff/pending.
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay worst @@DW@@; model_delay_agreement (means of the 8 delays on the model and
-       on the transistors) @@MD@@
+     - decision_delay worst 356.8 ns (ss_cold); model_delay_agreement (means of the 8 delays on the model and
+       on the transistors) 0.125, 0.125 and 0.375 at tt, ss_cold and ff_hot; the 8 delays agree within 0.05 ns but where the model decides one clock early (crossing 0 at tt and ff_hot, 7 at ss_cold and ff_hot, 6 at ff_hot)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -190,14 +190,19 @@ schematics. Open items are listed in signoff/pending.
        then shifts the 450 mV crossing, and no row ran the transfer with mismatch.
      - high
      - Cascodes on the pair drains and a tail regulated from a replica.
-     - row transfer_mismatch: 450 mV over 5 fixed seeds at every corner, every sample within 1.5 LSB
-     - 14 of 15 runs within 1.5 LSB (worst -1 LSB at tt and ff_hot, 0 at ss_cold); seed 5 at ss_cold stopped with "Timestep too small" and is listed in signoff/pending
+     - the model's fpn rows (a whole-length 450 mV line on 30 seeds at tt and 10 at each extreme, each
+       seed's gain and offset at both ends of the range from its own block runs); rows
+       transfer_mismatch and transfer_mismatch_shift on the transistors (3 seeds at ff_hot)
+     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; on the model, seed 26 at tt reads -2.03 LSB of shift (code +2 LSB): its gain is
+       15.58 at the top of the range and 20.11 at the bottom, with a 3.6 mV offset (unmet, listed in
+       signoff/pending; doc/failures.md)
    * - C2
      - Gate-node leakage drifts the stored level over the 49 us between the crossings at ff_hot.
      - high
      - See R13.
      - row hold_ff_hot
-     - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes; the droop is not in the model yet (model not built)
+     - -1 LSB (raw 899), with shifts of 337 uV on the gate nodes and 150 uV on the storage nodes,
+       before R13's fix; the model carries both droop rates from line-like hold runs (model/params.py)
    * - R24
      - The array load had the first cut's sizes and put every capacitor to ground; vrl stored the
        latch's input common mode about 0.5 V high, and with the real load vrl took 21.5 us and vaz
@@ -337,4 +342,4 @@ schematics. Open items are listed in signoff/pending.
        from short hold runs at its seed (model/params.py).
      - fpn command: rows fixed_pattern_noise, fpn_shift (30 seeds at tt) and fpn_shift_corners (10
        at ss_cold and ff_hot)
-     - @@FP@@
+     - fixed_pattern_noise 0.414 LSB (sigma of 30 seeds at tt, aim 0.5); fpn_shift unmet at seed 26 (-2.03 LSB, R5/C1), fpn_shift_corners unmet at ff_hot on 3 of 10 seeds (0.543 to 0.566 LSB); both listed in signoff/pending

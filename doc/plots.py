@@ -94,7 +94,7 @@ def linearity(out):
     axes[1].plot(per_code[:, 0], per_code[:, 3], label="DNL")
     axes[1].set_xlabel("code")
     axes[1].set_ylabel("LSB (endpoint fit)")
-    axes[1].set_ylim(-0.5, 0.5)
+    axes[1].set_ylim(-1, 1)
     axes[1].legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(out, dpi=80)

@@ -6,8 +6,10 @@
 // Each case sets the model's offset, delay and noise as its stimulus (tb/logic_params.txt, moved
 // at run time with the model's set_value): it tests the logic, not the circuit.
 // Run: vvp -n build/rtl/logic_tb.vvp +params=tb/logic_params.txt (make logic-model). Each failed
-// check prints one line "FAIL case: what: got G, want W"; the last line is "failures = N"; the
-// exit status is 1 if N > 0, and the model stops the run on a missing or garbled parameter file.
+// check prints one line "FAIL case: what: got G, want W"; the last line is "failures = N", with
+// exit status 0 whatever N is, so that row logic_bench reads N (make logic-model fails on N > 0);
+// the model stops the run with a nonzero status on a missing or garbled parameter file, and the
+// watchdog on a run that does not end.
 `timescale 1ns / 1fs
 
 module logic_tb;
@@ -75,6 +77,23 @@ module logic_tb;
     // A decision reads high when the ramp, L steps above its auto-zero level, and the pixel, vin
     // steps below its reset level, give -vin - L > o. The delay takes the decision d clocks after
     // the ideal comparator's to the counter, 15 ns before its edge.
+    // One phase's ramp from its start level, 32 steps up: a stale level first (below the pixel, so
+    // the decision at the phase's rising edge reads high), back to 32 after that decision, as the
+    // line decks' stale ramp does; then one step down at each rising edge of the phase's count
+    // clocks, unless stuck (a reference conversion that never trips).
+    task automatic phase_ramp(input int start, input int count, input bit stale, input int stale_level,
+                              input bit stuck);
+        ramp_to(stale ? stale_level : 32);
+        if (stale) begin
+            wait_to((start + 0.5) * TCLK + EDGE);
+            ramp_to(32);
+        end
+        for (int n = 1; n <= count; n++) begin
+            at_rise(start + n);
+            if (!stuck) ramp_to(32 - n);
+        end
+    endtask
+
     task automatic set_offset(input real o);
         col.set_value("vos_l", -o * LSB * col.a_n * col.gain_top * col.k_st);
     endtask
@@ -143,26 +162,9 @@ module logic_tb;
             end
             begin
                 at_rise(a + 10);
-                ramp_to(stale_cal ? -8 : 32);
-                if (stale_cal) begin
-                    // after the decision at cal's rising, as the line decks' stale ramp does
-                    wait_to((c + 0.5) * TCLK + EDGE);
-                    ramp_to(32);
-                end
-                for (int n = 1; n <= NCAL; n++) begin
-                    at_rise(c + n);
-                    if (!stuck_cal) ramp_to(32 - n);
-                end
+                phase_ramp(c, NCAL, stale_cal, -8, stuck_cal);
                 at_rise(c + 66);
-                ramp_to(stale_conv ? -(vin + 8) : 32);
-                if (stale_conv) begin
-                    wait_to((s + 0.5) * TCLK + EDGE);
-                    ramp_to(32);
-                end
-                for (int n = 1; n <= NCONV; n++) begin
-                    at_rise(s + n);
-                    ramp_to(32 - n);
-                end
+                phase_ramp(s, NCONV, stale_conv, -(vin + 8), 1'b0);
                 at_rise(s + NCONV + 2);
                 ramp_to(0);
             end
@@ -400,7 +402,6 @@ module logic_tb;
         end
 
         $display("failures = %0d", failures);
-        if (failures != 0) $finish_and_return(1);
         $finish(0);
     end
 

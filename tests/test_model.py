@@ -147,17 +147,25 @@ def test_coupling_mismatch_shifts_the_crossing_at_450_mv(tmp_path, a_p, a_n, ste
     assert trip_step(tmp_path, a_p, a_n, vin) == steps
 
 
+def damaged(tmp_path, damage, missing, garbled):
+    """BASE written to p.txt, and its lines with the name `missing` left out (damage "missing") or
+    the value of garbled[0] replaced by garbled[1] (damage "garbled"); unchanged otherwise."""
+    path = write(tmp_path / "p.txt", BASE)
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        lines = [line for line in lines if not line.startswith(missing + " ")]
+    elif damage == "garbled":
+        name, value = garbled
+        lines = [(f"{name} {value}" if line.startswith(name + " ") else line) for line in lines]
+    return path, lines
+
+
 @needs_icarus
 @pytest.mark.parametrize("damage", ["missing", "garbled", "trailing", "unknown", "twice", "nofile"])
 def test_bad_parameter_file_stops_the_model(tmp_path, damage):
     vvp = build(tmp_path, DECISION_TB, top="decision_tb")
-    path = write(tmp_path / "p.txt", BASE)
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        lines = [line for line in lines if not line.startswith("k_st ")]
-    elif damage == "garbled":
-        lines = [("tau_top abc" if line.startswith("tau_top ") else line) for line in lines]
-    elif damage == "trailing":
+    path, lines = damaged(tmp_path, damage, "k_st", ("tau_top", "abc"))
+    if damage == "trailing":
         lines = [("k_st 0.98x" if line.startswith("k_st ") else line) for line in lines]
     elif damage == "unknown":
         lines.append("tau_mid 1e-7")
@@ -344,12 +352,7 @@ def test_line_reference_phase_rounds_as_predicted(line_vvp, tmp_path, phase):
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nofile", "phase", "no_input", "short_ramp",
                                     "garbled_phase", "garbled_lines", "garbled_list"])
 def test_line_bench_stops_on_a_bad_parameter_file_or_argument(line_vvp, tmp_path, damage):
-    path = write(tmp_path / "p.txt", BASE)
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        lines = [line for line in lines if not line.startswith("a_n ")]
-    elif damage == "garbled":
-        lines = [("gain_bot 1O" if line.startswith("gain_bot ") else line) for line in lines]
+    path, lines = damaged(tmp_path, damage, "a_n", ("gain_bot", "1O"))
     path.write_text("\n".join(lines) + "\n")
     (tmp_path / "vins.txt").write_text("0.45\n0.1x\n")
     arguments = {"phase": ["+vin_start=0.45", "+phase=1.2"], "no_input": [],

@@ -46,7 +46,7 @@ real-number model with parameters from block runs of those netlists. @@VERDICT@@
 | the same with a stale high decision at each cal (R2) | within 1.5 LSB | | 0, 0 LSB | column_stale |
 | transfer error at 50, 250, 450 mV | within 1.5 LSB | 0 LSB at every corner | 0, 0, 0 LSB | transfer |
 | crossing shift between the conversions, 450 mV line (R26) | within 0.5 LSB | -0.043 LSB (tt) | -0.043 LSB | transfer |
-| transfer error and crossing shift at 450 mV over 3 mismatch seeds at ff_hot, the model's worst corner (C1) | within 1.5 LSB; within 0.5 LSB | @@TM@@ | | transfer |
+| transfer error and crossing shift at 450 mV over 3 mismatch seeds at ff_hot, the model's worst corner (C1) | within 1.5 LSB; within 0.5 LSB | code 0 LSB on all 3 seeds; shift 0.242, 0.073, -0.036 LSB | | transfer |
 | one 450 mV line with its whole-length signal ramp (R13): code error, crossing shift | within 1.5 LSB; within 0.5 LSB | 0 LSB; 0.312 LSB (ff_hot only) | | hold |
 | vaz and vrl settling when the first az and azo fall, array as built (R24) | 1 mV | 0.032 mV (ss_cold) | 0.023 mV | column |
 | en dropped within a line: that line's valid, the next line's error (R15) | 0; within 1.5 LSB | | 0; 0 LSB | column_enable |
@@ -61,19 +61,19 @@ real-number model with parameters from block runs of those netlists. @@VERDICT@@
 | phase margin, four loops at two loads each (vcm, vaz, vrl, preamp tail) | 45 deg | 70.5 deg (ff_hot) | 72.6 deg | cmloop |
 | bias start-up, after enable and after a supply ramp | 10 us | 9.66 us (ss_cold) | 8.44 us | startup |
 | the same with vdd 1.32 V and vddd 1.08 V (R21) | 10 us | 7.78 us (ff_hot) | | startup |
-| latch with the supplies apart: wrong decisions; dec moving while clk is high (R27) | 0; 0 | 0; @@LH_W@@ | @@LH_T@@ | latch |
+| latch with the supplies apart: wrong decisions; dec moving while clk is high (R27) | 0; 0 | 0; 1 (tt, vdd 1.32 V, vddd 1.08 V), missed | 0; 1 | latch |
 | counter reset test, unknown outputs | 0 | | 0 | reset |
 | drawn core: DRC, LVS, gain through the extracted core | clean, match, 8 to 20 | 10.59 (ff_hot) to 14.05 | 12.14, 12.29 | core.toml |
 | drawn core area | reported | 20,785 um2 | | core.toml |
-| model against transistors, mean delay of 8 crossings: misfit over the larger of 15% and 50 ns | at most 1 | @@MD_W@@ | @@MD_T@@ | model |
-| model: worst corrected code error over 4095 inputs in quarter-LSB steps | within 1.5 LSB (project) | @@MT_W@@ | @@MT_T@@ | linearity |
-| model: INL, DNL (endpoint fit, from the transition levels) | reported | @@ID_W@@ | @@ID_T@@ | linearity |
-| model: fixed-pattern noise at 450 mV, sigma of 30 seeds | aim 0.5 LSB | | @@FPN@@ | fpn |
-| model: crossing shift of each seed's whole-length 450 mV line, 30 seeds at tt, 10 at each extreme | within 0.5 LSB (project) | @@FS_W@@ | @@FS_T@@ | fpn |
-| logic bench: the counter around the model, failed checks | 0 | | @@LB@@ | logic |
+| model against transistors, mean delay of 8 crossings: misfit over the larger of 15% and 50 ns | at most 1 | 0.375 (ff_hot) | 0.125 | model |
+| model: worst corrected code error over 4095 inputs in quarter-LSB steps | within 1.5 LSB (project) | -1 LSB (tt, ss_cold) | -1 LSB | linearity |
+| model: INL, DNL (endpoint fit, from the transition levels) | reported | 0.82, 0.75 LSB (tt) | 0.82, 0.75 LSB | linearity |
+| model: fixed-pattern noise at 450 mV, sigma of 30 seeds | aim 0.5 LSB | | 0.414 LSB | fpn |
+| model: crossing shift of each seed's whole-length 450 mV line, 30 seeds at tt, 10 at each extreme | within 0.5 LSB (project) | -2.03 LSB (tt, seed 26), missed; 0.566 LSB (ff_hot, 3 of 10 seeds over 0.5), missed | -0.058 to 0.312 LSB on 29 of 30 seeds | fpn |
+| logic bench: the counter around the model, failed checks | 0 | | 0 | logic (make logic-run) |
 | counter through the stock OpenROAD flow: route violations; slack slow, fast | 0; at least 0 ns | 0; 0.271, 0.115 ns | | flow |
-| counter area, power at 20 MHz (typical, the logic bench's activity) | reported | @@CNT@@ | | flow |
-| column area: drawn core, sampling capacitors and counter | reported | @@COLUMN_AREA@@ | | |
+| counter area, power at 20 MHz (typical, the logic bench's activity) | reported | 4447 um2, 68.4 uW | | flow |
+| column area: drawn core, sampling capacitors and counter | reported | 29,228 um2 | | |
 | planted faults caught (vcm ladder, crossed pair half, Cs a decade large, guard one clock short) | 4 of 4 | @@FAULTS@@ | | faults |
 
 Offsets are before digital correction; code and transfer errors are after it. The crossings of the

@@ -70,12 +70,12 @@ assumed.
 | column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
 | transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | crossing shift between the conversions, 450 mV line (LSB) | within 0.5 (project) | -0.043 | -0.042 | -0.031 |
-| transfer error / crossing shift at 450 mV, 3 mismatch seeds (LSB) | within 1.5 / 0.5 (project) | | | @@TMC@@ |
-| model: worst corrected code error over 4095 inputs, quarter-LSB steps (LSB) | within 1.5 (project) | @@MTC@@ |
-| model: INL / DNL, endpoint fit (LSB) | reported | @@IDC@@ |
-| model: crossing shift of a whole-length 450 mV line, worst of 30 / 10 / 10 seeds (LSB) | within 0.5 (project) | @@FSC@@ |
-| model: fixed-pattern noise at 450 mV, sigma of 30 seeds (LSB) | aim 0.5 | @@FPNC@@ | | |
-| model: mean decision delay against the transistors' (delay_misfit) | 1 | @@MDC@@ |
+| transfer error / crossing shift at 450 mV, 3 mismatch seeds (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.242 (worst of 3) |
+| model: worst corrected code error over 4095 inputs, quarter-LSB steps (LSB) | within 1.5 (project) | -1.00 | -1.00 | +0.75 |
+| model: INL / DNL, endpoint fit (LSB) | reported | 0.82 / 0.75 | 0.54 / 0.75 | 0.15 / 0.25 |
+| model: crossing shift of a whole-length 450 mV line, worst of 30 / 10 / 10 seeds (LSB) | within 0.5 (project) | -2.033 (seed 26; 29 seeds within -0.058 to 0.312) | 0.211 | 0.566 (3 seeds over 0.5) |
+| model: fixed-pattern noise at 450 mV, sigma of 30 seeds (LSB) | aim 0.5 | 0.414 | | |
+| model: mean decision delay against the transistors' (delay_misfit) | 1 | 0.125 | 0.125 | 0.375 |
 | whole-length 450 mV line, hold: code error / crossing shift (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.312 |
 | vaz and vrl error when the first az and azo fall (mV) | 1 (project) | 0.023 | 0.032 | 0.010 |
 | preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.59 / 10.79 |
@@ -169,12 +169,32 @@ whole line's 49.9 us hold, droop_s the clock-averaged rate of lp - ln); and the 
 noise terms. Each command writes its parameter file into its own run folder. Figures from the
 clean-clone run named below (model, extracted core):
 
-@@MODEL_TABLE@@
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a_p / a_n | 0.98557 / 0.98564 | 0.98708 / 0.98716 | 0.98350 / 0.98358 |
+| preamp gain A, top / bottom of the input range | 12.14 / 12.29 | 13.99 / 14.05 | 10.60 / 10.80 |
+| preamp tau, top / bottom (ns) | 155.1 / 157.2 | 189.7 / 191.4 | 129.6 / 131.5 |
+| preamp vos_p, top / bottom (uV) | -0.47 / -0.57 | 0.01 / -0.07 | -0.91 / -0.98 |
+| storage divider k_st | 0.9830 | 0.9828 | 0.9812 |
+| latch vos_l (mV) / t_l (ns) | -4.21 / 16.5 | -7.52 / 18.8 | -0.92 / 14.9 |
+| droop rates, gate / storage nodes (V/s) | 0.97 / 0.05 | 0.77 / 1.17 | 2.56 / 8.69 |
+| noise q_az / q_azo / n_k, rms (uV at the gate nodes / mV at the latch input) | 52.4 / 0.56 / 1.10 | 48.1 / 0.61 / 2.60 | 58.4 / 0.58 / 1.12 |
 
 The model command runs the decision deck's 8 crossings, spread over one clock period, on the
 model and on the transistors (bench/decision.sp inside the command), at each corner:
 
-@@DELAY_TABLE@@
+| crossing | tt: model / transistors (ns) | ss_cold: model / transistors (ns) | ff_hot: model / transistors (ns) |
+|---|---|---|---|
+| 0 | 250.50 / 300.50 | 350.50 / 350.50 | 200.50 / 250.50 |
+| 1 | 294.25 / 294.20 | 344.25 / 344.20 | 244.25 / 244.20 |
+| 2 | 288.00 / 288.00 | 338.00 / 338.00 | 238.00 / 238.00 |
+| 3 | 281.75 / 281.80 | 331.75 / 331.80 | 231.75 / 231.80 |
+| 4 | 275.50 / 275.50 | 325.50 / 325.50 | 225.50 / 225.50 |
+| 5 | 269.25 / 269.30 | 319.25 / 319.30 | 219.25 / 219.30 |
+| 6 | 263.00 / 263.00 | 313.00 / 313.00 | 213.00 / 263.00 |
+| 7 | 256.75 / 256.80 | 306.75 / 356.80 | 206.75 / 256.80 |
+| mean | 272.37 / 278.64 | 328.62 / 334.89 | 222.37 / 241.14 |
+| delay_misfit (limit 1) | 0.125 | 0.125 | 0.375 |
 
 Per crossing the model follows the transistors to within a clock; where it decides one clock
 early, its latch threshold comes from a slow staircase, while the transistors' latch has a dead zone
@@ -190,7 +210,20 @@ transition levels with an endpoint fit; the transitions are located to a quarter
 read in quarter-LSB steps. The corrected code error is code - vin/LSB; at quarter-LSB inputs the two
 quantizations leave 0 to 0.75 LSB even with no shift.
 
-@@LIN_TABLE@@
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst corrected code error over the sweep (LSB; row model_transfer, within 1.5) | -1.00 | -1.00 | +0.75 |
+| INL, endpoint fit (LSB) | 0.82 | 0.54 | 0.15 |
+| DNL (LSB) | 0.75 | 0.75 | 0.25 |
+| missing codes | 0 | 0 | 0 |
+| crossing shift of the 450 mV line (LSB) | 0.131 | 0.123 | 0.377 |
+
+At tt the INL is one step in the transition levels near 91 mV: below it the codes of whole-LSB
+inputs read one low (code error -1), above it they read exact. The model's crossing shift grows
+with the input (the gate nodes' droop acts for longer before a later signal crossing) and passes
+the reference conversion's quantization boundary there, at the model's own nominal phase; the
+endpoint fit then leaves that step as 0.82 LSB of INL and one code 0.75 LSB narrow. At another
+reference phase the step moves or vanishes; each seed's own phase is what the fpn rows draw.
 
 ![Model at tt: code error over the sweep, INL and DNL](linearity.png)
 
@@ -201,10 +234,15 @@ every seed would round alike (design review R38), and the residual offset's sigm
 spreads the real phases over the whole step. The phase is applied as the ramp standing that fraction
 of a step below its staircase in both conversions.
 
-@@FPN_TABLE@@
+| figure | tt (30 seeds) | ss_cold (10) | ff_hot (10) |
+|---|---|---|---|
+| crossing shift, least / greatest (LSB; rows fpn_shift and fpn_shift_corners, within 0.5) | -2.033 / 0.312 | 0.017 / 0.211 | 0.233 / 0.566 |
+| seeds outside 0.5 LSB | 26 (-2.033) | none | 1 (0.566), 2 (0.543), 7 (0.543) |
+| code error: seeds at -1 / 0 / +1 / +2 LSB | 1 / 28 / 0 / 1 | 1 / 9 / 0 / 0 | 4 / 6 / 0 / 0 |
+| code error sigma (LSB; fixed_pattern_noise at tt, aim 0.5) | 0.414 | 0.316 | 0.516 |
 
 The transistors check the model's worst corner: rows transfer_mismatch and transfer_mismatch_shift
-run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: @@TM@@.
+run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: code error 0 LSB on all 3 seeds, crossing shift 0.242, 0.073 and -0.036 LSB.
 
 ## Counter
 
@@ -215,7 +253,12 @@ the logic bench (tb/logic_tb.sv, the counter around the real-number model) run a
 routed gates. The counter's clears from its own enable synchroniser are timed as recovery and
 removal. Figures from the clean-clone run named below:
 
-@@FLOW_TABLE@@
+| figure | limit | value |
+|---|---|---|
+| route violations after detailed routing | 0 | 0 |
+| worst setup or hold slack, slow / fast corner (ns) | at least 0 | 0.271 / 0.115 |
+| standard-cell area (um2) | reported | 4447 |
+| power at 20 MHz, typical, the logic bench's activity (uW) | reported | 68.4 |
 
 The counter's power is not part of the column power row (the specification excludes it) and is
 about seven times the column's analog power. rst_n clears most flops directly, with no
@@ -227,16 +270,17 @@ range; both ends of the correction range and one step beyond each; stale high de
 at conv, a reference conversion that never trips and single high decisions inside each phase; a
 reset within a line, en low in each phase, az falling 767 and 768 clocks after en and after reset;
 and 32 lines with the model's noise on (0.2 LSB per decision), whose codes stay within 2 LSB of vin.
-@@LOGIC@@
+It printed failures = 0 (row logic_bench), and the planted guard one clock short reads valid on
+the 767-clock cases (fault guard_short).
 
 ## Areas
 
 | part | area (um2) | source |
 |---|---|---|
-| core (preamp, storage capacitors, latch), bounding box of the drawn layout | @@CORE_AREA@@ | signoff/core.toml |
+| core (preamp, storage capacitors, latch), bounding box of the drawn layout | 20,785 | signoff/core.toml |
 | sampling capacitors, two cap_cmim plates of 44.7 x 44.7 um | 3,996 | circuit/sampler.spice (not drawn) |
-| counter, standard cells | @@COUNTER_AREA@@ | the flow |
-| column, the sum of the three (the sampler's switches, the wiring between the parts and the column's share of the bias not included) | @@COLUMN_AREA@@ | |
+| counter, standard cells | 4,447 | the flow |
+| column, the sum of the three (the sampler's switches, the wiring between the parts and the column's share of the bias not included) | 29,228 | |
 
 ## Plots
 
@@ -252,21 +296,13 @@ doc/plots.py makes all three plots (`make plots`) from the tt runs of the run na
 
 ## Source of the figures
 
-Two clean-clone runs of `.ci/run` on 8 cores gave these figures, with the core redrawn so that the
-reset gate runs on the axis. The run of commit 60c2024 (1603 s, 179.9 core-minutes, SIGNOFF OPEN)
-gave every figure above but the array load's; the run of commit d68365b (1547 s, 169.5
-core-minutes), with the array load's wiring taken from the redrawn core's extraction and the latch's
-tail catch added to it, gave the same figures to the third digit, which are the ones printed here.
-That second run ended SIGNOFF FAIL on one item: signoff took bias_settle's 0.0315 mV at ss_cold for
-a figure without its unit's prefix; the column bench now lists bias_settle_mv as printed in mV. Its
-column_enable deck held the second line's az 274 clocks after en returned, inside the product's
-768-clock guard; the deck now holds it 776 clocks, and that run (`signoff sim ... column_enable
---corner tt`, extracted core) read the dropped line not valid and the next line 0 LSB. The core's
-figures come from `signoff run signoff/core.toml` in the same runs. The plots come from the run of
-d68365b.
-
-The clean-clone run of commit 5b135db (2411 s, 246.8 core-minutes, SIGNOFF OPEN: only row
-logic_bench open) added the counter's new correction range, the product cosim build with the
-768-clock guard, the model and flow benches and the guard fault; it gave every figure of the run of
-d68365b again, and the model's and the flow's figures above. Its core-minutes are over the
-project's 200 (signoff/pending).
+The clean-clone run of `.ci/run` on commit 45d485d on 8 cores (@@CI_WALL@@ s, @@CI_CM@@
+core-minutes, @@CI_VERDICT@@) gave every figure in this datasheet unless another run is named: the
+model's, the linearity and fpn commands', the logic bench's, the flow's and the transfer over seeds
+at ff_hot, and again the figures of the transistor benches, which it gave to the printed digits as
+the runs of commits d68365b and 5b135db did (the column, transfer, hold, offset, decision, preamp,
+cmloop, startup and noise rows). The core's figures come from `signoff run signoff/core.toml` in
+the same run. The plots come from that run's tt folders (doc/plots.py; `make plots` after `make
+check`). Earlier runs: commit 60c2024 (1603 s, 179.9 core-minutes) and d68365b (1547 s, 169.5),
+before the model and the flow; 5b135db (2411 s, 246.8), with the model's delay command and the flow.
+Its core-minutes are over the project's 200 (signoff/pending, doc/failures.md).

@@ -720,3 +720,16 @@ the others 0.233 to 0.491 (row fpn_shift_corners); ss_cold 0.017 to 0.211.
 Cause: leakage on the held nodes over a whole line at 100 C; the model's nominal line reads 0.377
 LSB against the transistors' 0.312, so part of the margin may be the model's.
 Fix: none yet; listed in signoff/pending.
+
+## One input of the model's sweep reads a code below the one before it
+Seen: the linearity command at tt in the clean-clone run of commit 45d485d: 256.000 mV reads code 511
+(error -1) while 255.625 to 255.875 mV read 512 and 256.125 mV 513; every other input is monotonic.
+256.000 mV is the first line of the second of the command's two Icarus processes (lines 2048 on),
+the one line of that process that follows enable and the counter's guard.
+Cause: not traced. It is the first line of any run of model/line_tb.sv: a scratch run from 255.5 mV
+read 510 for its first line and exact codes after it, and one from 256.0 mV read 511 then 513 at
+256.125 mV. The first line of the first process (0 mV) cannot show it, since its code clamps at 0.
+Whether the model's start (its state before the first az) or the counter's first line after reset
+causes it was not run apart.
+Fix: none yet. The point is inside row model_transfer's limit (-1 LSB) and adds 0.25 LSB to the DNL
+at codes 511 and 512; the datasheet's INL and DNL at tt are set by the step near 91 mV instead.
