@@ -264,16 +264,19 @@ schematics. Open items are listed in signoff/pending.
      - The seed-5 stop traced to the array load's clamped B-sources, which are now linear; the clock
        starts high so the operating point holds the latch in reset; nodesets point the bias at its
        enabled state (doc/failures.md).
-     - row transfer_mismatch at ss_cold; the whole run's notes
-     - all 5 seeds at ss_cold read 0 LSB; the clean-clone run printed no transient-fallback note
+     - row transfer_mismatch at ss_cold (5 seeds then; 3 seeds at ff_hot since the fpn rows took over
+       the corners); the whole run's notes
+     - all 5 seeds at ss_cold read 0 LSB in the run of commit d68365b; the clean-clone run printed no
+       transient-fallback note
    * - R30
      - CI did not fit a 2-core machine: 282 core-minutes.
      - high
      - Decks that judge no start-up start from the bias's operating point with a 16-clock guard;
        the vcm step transient in a deck of its own, outside the rows; a virtual environment.
      - .ci/run prints its core-minutes and wall time
-     - 169.5 core-minutes, 1547 s on 8 cores (about 90 minutes on 2 cores); the model, its commands
-       and the flow are not built yet and will add to it
+     - 169.5 core-minutes, 1547 s on 8 cores, before the model, its commands and the flow; 277.0
+       core-minutes, 2738 s with them (commit a0c4079; about 140 minutes on 2 cores, over the
+       120-minute limit; unmet, signoff/pending)
    * - R31
      - .ci/run installed into the system Python, which Debian refuses (PEP 668).
      - medium
@@ -327,14 +330,14 @@ schematics. Open items are listed in signoff/pending.
      - fault cs_decade_large (tests/faults/cs_decade_large.patch): the ramp-side Cs written a
        decade large moves a_n from 0.9856 to 0.9963 against a_p 0.9880 (coupling run at tt), about
        7 LSB at 450 mV at every phase; fails = spec:model_transfer
-     - @@FC@@
+     - caught: on the patched copy model_transfer reads -8.25, -7.75 and -9.5 LSB at tt, ss_cold and ff_hot (crossing shift at 450 mV 7.2, 6.6 and 8.4 LSB), clean-clone run of commit 45d485d
    * - R37
      - The CI budget did not close (about 270 core-minutes planned against 200).
      - high
      - See R30; the transfer over mismatch seeds moved onto the model (3 transistor seeds at
        ff_hot in place of 5 at each corner); shorter block runs for the model.
      - .ci/run's printed core time
-     - 169.5 core-minutes without the model and the flow; @@CI@@ with them (unmet, signoff/pending)
+     - 169.5 core-minutes without the model and the flow; 277.0 core-minutes with them and the model's linearity and fpn commands (clean-clone run of commit a0c4079; unmet, signoff/pending)
    * - R38
      - One nominal reference phase makes every seed round alike in the planned fpn command.
      - medium

@@ -38,7 +38,13 @@ reference conversion and subtracts it from the signal conversion (hybrid offset 
 The figures below come from the clean-clone run of `.ci/run` named in doc/datasheet.md, with the core
 (preamp, storage capacitors, latch) extracted from its drawn layout and the sampler and bias as
 schematics; the noise estimate and the latch deck run on the schematic; the model's rows run the
-real-number model with parameters from block runs of those netlists. @@VERDICT@@
+real-number model with parameters from block runs of those netlists. `signoff run signoff/core.toml` gives SIGNOFF PASS and `signoff run
+signoff/groundquiet.toml` SIGNOFF OPEN. Every locked row is met at every corner it names; three of
+the project's rows miss and are listed in signoff/pending with their figures: fpn_shift (one
+mismatch seed of 30 at tt on the model, -2.03 LSB), fpn_shift_corners (three seeds of ten at ff_hot,
+0.543 to 0.566 LSB) and latch_hold_supplies_apart at tt (one reset phase in which dec moved). The
+stretch row on the analog supply current's variation misses its 10% aim at ss_cold, and the whole
+run took 277.0 core-minutes against the project's 200.
 
 | figure | limit | worst corner | tt | bench |
 |---|---|---|---|---|
@@ -74,7 +80,7 @@ real-number model with parameters from block runs of those netlists. @@VERDICT@@
 | counter through the stock OpenROAD flow: route violations; slack slow, fast | 0; at least 0 ns | 0; 0.271, 0.115 ns | | flow |
 | counter area, power at 20 MHz (typical, the logic bench's activity) | reported | 4447 um2, 68.4 uW | | flow |
 | column area: drawn core, sampling capacitors and counter | reported | 29,228 um2 | | |
-| planted faults caught (vcm ladder, crossed pair half, Cs a decade large, guard one clock short) | 4 of 4 | @@FAULTS@@ | | faults |
+| planted faults caught (vcm ladder, crossed pair half, Cs a decade large, guard one clock short) | 4 of 4 | 4 of 4 | | faults |
 
 Offsets are before digital correction; code and transfer errors are after it. The crossings of the
 specification's ranges (supplies apart, fast and hot at 1.08 V, passives against transistors) were

@@ -164,9 +164,10 @@ event and exact between events; it drives rtl/counter.sv as the transistors do. 
 takes every parameter from block runs of the netlists at the corner and seed that signoff gives
 (the drawn core's extraction): AC for a_p and a_n; DC for A and vos_p at both ends of the input
 range; a step for tau and the storage divider; latch runs for vos_l and t_l; two hold runs, the
-pixel 0.45 V below its reset level, for the droop rates (droop_g the mean rate of inp - inn over a
-whole line's 49.9 us hold, droop_s the clock-averaged rate of lp - ln); and the noise decks for the
-noise terms. Each command writes its parameter file into its own run folder. Figures from the
+pixel 0.45 V below its reset level, for the droop rates (droop_g the charge the gate nodes lose over
+a line's 49.9 us hold while the ramp falls to meet the pixel, read as the change of inp - inn once
+both inputs are back at their starting levels; droop_s the clock-averaged rate of lp - ln); and the
+noise decks for the noise terms. Each command writes its parameter file into its own run folder. Figures from the
 clean-clone run named below (model, extracted core):
 
 | parameter | tt | ss_cold | ff_hot |
@@ -199,7 +200,9 @@ model and on the transistors (bench/decision.sp inside the command), at each cor
 Per crossing the model follows the transistors to within a clock; where it decides one clock
 early, its latch threshold comes from a slow staircase, while the transistors' latch has a dead zone
 and hysteresis that depend on how the input moves (doc/failures.md). The droop rates do not move
-the 8 delays: the drift from az to those crossings is 7 to 56 uV at tt, under a step.
+the 8 delays: a scratch run of the model bench with the earlier, larger rates and with both set to
+zero gave the same 8 delays at every corner, the drift from az to those crossings staying under a
+step.
 
 ## Linearity and fixed-pattern noise on the model
 
@@ -242,7 +245,18 @@ of a step below its staircase in both conversions.
 | code error sigma (LSB; fixed_pattern_noise at tt, aim 0.5) | 0.414 | 0.316 | 0.516 |
 
 The transistors check the model's worst corner: rows transfer_mismatch and transfer_mismatch_shift
-run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: code error 0 LSB on all 3 seeds, crossing shift 0.242, 0.073 and -0.036 LSB.
+run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: code error 0 LSB on all 3
+seeds, crossing shift 0.242, 0.073 and -0.036 LSB. The transfer deck draws its mismatch in its own
+order of instances, so its seed 1 is not the fpn command's seed 1; the two are checked as
+distributions, not seed by seed.
+
+Two rows miss (signoff/pending, doc/failures.md). Seed 26 at tt reads a shift of -2.03 LSB and a
+code 2 LSB high: its preamp gain runs read 15.58 at the top of the input range and 20.11 at the
+bottom with an offset of -3.6 mV, so the offset stored at az and the one at the signal crossing
+differ by 14 mV at the preamp output, 1.4 LSB at the pixel (the second plan review's C1, at one seed
+in 30). At ff_hot three seeds of ten read 0.543 to 0.566 LSB, over the 0.5 LSB row; the model's
+nominal whole-length line there reads 0.377 LSB against the transistors' 0.312 (row
+hold_shift_ff_hot), so part of that may be the model's. Neither has had a design attempt yet.
 
 ## Counter
 
@@ -296,13 +310,16 @@ doc/plots.py makes all three plots (`make plots`) from the tt runs of the run na
 
 ## Source of the figures
 
-The clean-clone run of `.ci/run` on commit 45d485d on 8 cores (@@CI_WALL@@ s, @@CI_CM@@
-core-minutes, @@CI_VERDICT@@) gave every figure in this datasheet unless another run is named: the
-model's, the linearity and fpn commands', the logic bench's, the flow's and the transfer over seeds
-at ff_hot, and again the figures of the transistor benches, which it gave to the printed digits as
-the runs of commits d68365b and 5b135db did (the column, transfer, hold, offset, decision, preamp,
-cmloop, startup and noise rows). The core's figures come from `signoff run signoff/core.toml` in
-the same run. The plots come from that run's tt folders (doc/plots.py; `make plots` after `make
-check`). Earlier runs: commit 60c2024 (1603 s, 179.9 core-minutes) and d68365b (1547 s, 169.5),
-before the model and the flow; 5b135db (2411 s, 246.8), with the model's delay command and the flow.
-Its core-minutes are over the project's 200 (signoff/pending, doc/failures.md).
+The clean-clone run of `.ci/run` on commit a0c4079 on 8 cores (2738 s, 277.0 core-minutes, SIGNOFF
+PASS on signoff/core.toml and SIGNOFF OPEN on signoff/groundquiet.toml, its open rows those in
+signoff/pending) gave every figure in this datasheet unless another run is named: the model's, the
+linearity and fpn commands', the logic bench's, the flow's, the transfer over seeds at ff_hot and the
+planted faults (all four caught), and again the figures of the transistor benches, which read as in
+the runs of commits d68365b and 5b135db to the printed digits. The run of commit 45d485d before it
+(2766 s, 278.6 core-minutes) gave the same values in every row and ended SIGNOFF FAIL on the guard
+fault alone, which its logic bench reported as a run that could not run (doc/failures.md). The core's
+figures come from `signoff run signoff/core.toml` in the same run. The plots come from that run's tt
+folders (doc/plots.py, run on the run's build folder); doc/core_layout.png from `make layout-png`.
+Earlier runs: commit 60c2024 (1603 s, 179.9 core-minutes) and d68365b (1547 s, 169.5), before the
+model and the flow; 5b135db (2411 s, 246.8), with the model's delay command and the flow. The
+core-minutes are over the project's 200 (signoff/pending, doc/failures.md).

@@ -733,3 +733,14 @@ Whether the model's start (its state before the first az) or the counter's first
 causes it was not run apart.
 Fix: none yet. The point is inside row model_transfer's limit (-1 LSB) and adds 0.25 LSB to the DNL
 at codes 511 and 512; the datasheet's INL and DNL at tt are set by the step near 91 mV instead.
+
+## The guard fault read as a bench that could not run
+Seen: the clean-clone run of commit 45d485d: "fail guard_short: no item of spec:logic_bench went from
+pass to fail (error logic_bench: 1 of 1 runs gave no value ... the command of bench logic exited
+with 2)"; SIGNOFF FAIL on the faults check alone.
+Cause: tb/logic_tb.sv ended with a nonzero status whenever a check failed, so signoff took the run
+for one that could not run and read no figure, rather than failures = 2.
+Fix: the bench ends with status 0 after printing failures = N, and nonzero only when it cannot run
+(a missing or garbled parameter file, the watchdog); row logic_bench's command is `make -s
+logic-run`, while `make logic-model` still fails on N > 0. On a patched copy: logic-run status 0
+with failures = 2, logic-model status 2, and a garbled parameter file status 2.
