@@ -342,7 +342,7 @@ schematics. Open items are listed in signoff/pending.
      - One nominal reference phase makes every seed round alike in the planned fpn command.
      - medium
      - Each sample its own phase, drawn uniform in [0, 1) LSB from its seed, and its own droop rates
-       from short hold runs at its seed (model/params.py).
+       from hold runs at its seed (model/params.py).
      - fpn command: rows fixed_pattern_noise, fpn_shift (30 seeds at tt) and fpn_shift_corners (10
        at ss_cold and ff_hot)
      - fixed_pattern_noise 0.414 LSB (sigma of 30 seeds at tt, aim 0.5); fpn_shift unmet at seed 26 (-2.03 LSB, R5/C1), fpn_shift_corners unmet at ff_hot on 3 of 10 seeds (0.543 to 0.566 LSB); both listed in signoff/pending

@@ -604,12 +604,15 @@ Fix: none yet; listed in signoff/pending (ci_core_minutes).
 Attempts, each timed on this run's host with `signoff sim ... --corner tt` or a direct ngspice run:
 (1) transfer_mismatch moved onto the model's fpn rows: 3 seeds at ff_hot on the transistors instead
 of 5 at each corner, 12 runs of the transfer deck fewer (about 2.2 core-minutes each: three 450 mV
-runs at tt took 397 s of user time). (2) The model's block runs made cheaper (model/params.py: the
-step and latch runs shortened), since the fpn rows run them once for each of 50 samples. (3) The
-offset deck, the largest share (90 locked runs, 51 s each here against the 30 s noted above; 6309
-accepted time points in 4.3 us, 92% of the time in device loads, `rusage all` on sample 1 at tt):
-no cut that keeps its figures was found; the earlier attempts above (az 0.5 us, twice the slope,
-reltol) stand rejected. The figure of the final clean-clone run is in the datasheet and in
+runs at tt took 397 s of user time). (2) The model's block runs shortened, since the fpn rows run
+them once for each of 50 samples (model/params.py): the step run 26 to 4 s and the latch run 48 to
+22 s of CPU at tt, while the two droop runs added about 24 s; from_signoff(noise=False) took 54 s at
+tt against 79 s before, and fpn about 80 s a seed in the clean-clone run (latch retries on some
+seeds). (3) The offset deck, the largest share (90 locked runs, 51 s each here against the 30 s
+noted above; 6309 accepted time points in 4.3 us, 92% of the time in device loads, `rusage all`
+on sample 1 at tt), was profiled only: no new cut was tried, and the earlier attempts above (az
+0.5 us, twice the slope, reltol) stand rejected. Result: 277.0 core-minutes, 2738 s on 8 cores, in
+the clean-clone run of commit a0c4079, still over the 200. The figure of the final clean-clone run is in the datasheet and in
 signoff/pending.
 
 ## The correction range's lower end belongs to the offset alone
@@ -676,8 +679,8 @@ every sample.
 
 ## The model's gate droop from a run that held the inputs apart overstated a line's drift
 Seen: the clean-clone run of commit c7f7da0 (stopped once its fpn runs had ended): the fpn command's
-whole-length 450 mV lines read crossing shifts of 0.33 to 0.68 LSB on most of the 30 seeds at tt
-and 0.41 to 0.49 at ss_cold; the model's nominal line at tt read 0.50 LSB (linearity command,
+whole-length 450 mV lines read crossing shifts of 0.33 to 0.68 LSB on 26 of the 30 seeds at tt
+(seed 26 read -1.53, and three stopped in the latch run, entry below) and 0.39 to 0.55 at ss_cold; the model's nominal line at tt read 0.50 LSB (linearity command,
 shift_lsb), while the transistors' whole-length line at ff_hot, where leakage is largest, shows
 129 uV (0.26 LSB) on the gate nodes (row hold_shift_ff_hot, 0.312 LSB in all).
 Cause: droop_g was the mean rate of inp - inn over 49.9 us with the pixel 0.45 V down and the ramp
