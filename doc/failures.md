@@ -680,7 +680,7 @@ every sample.
 ## The model's gate droop from a run that held the inputs apart overstated a line's drift
 Seen: the clean-clone run of commit c7f7da0 (stopped once its fpn runs had ended): the fpn command's
 whole-length 450 mV lines read crossing shifts of 0.33 to 0.68 LSB on 26 of the 30 seeds at tt
-(seed 26 read -1.53, and three stopped in the latch run, entry below) and 0.39 to 0.55 at ss_cold; the model's nominal line at tt read 0.50 LSB (linearity command,
+(seed 26 read -1.53, and three stopped in the latch run, entry below) and 0.38 to 0.55 at ss_cold; the model's nominal line at tt read 0.50 LSB (linearity command,
 shift_lsb), while the transistors' whole-length line at ff_hot, where leakage is largest, shows
 129 uV (0.26 LSB) on the gate nodes (row hold_shift_ff_hot, 0.312 LSB in all).
 Cause: droop_g was the mean rate of inp - inn over 49.9 us with the pixel 0.45 V down and the ramp
