@@ -47,12 +47,12 @@ Clpd lps vss 2f m=1278
 * Cst, 900 fF a side (XCP, XCN), latch side first as in azstore
 CCST lps outs cmim_core w=24.5 l=24.5 scale=1 m=1278
 * preamp outputs: held at vcm by the triode devices (XM5, XM6), with the 150 fF noise capacitors
-* (XCOP, XCON), 70 fF of wiring (circuit/core_wireload.spice) and 72 fF of the output devices'
+* (XCOP, XCON), 72 fF of wiring (circuit/core_wireload.spice) and 72 fF of the output devices'
 * junctions and overlaps (.ac of the schematic preamp at tt: 223 fF and 1.91 uS a side, the
 * noise capacitor's 152 fF included)
 XMT outs vss vcm vdd sg13_lv_pmos w=0.5u l=19.5u ng=1 m=1278 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 CCO outs vss cmim_core w=10 l=10 scale=1 m=1278
-Cow outs vss 70f m=1278
+Cow outs vss 72f m=1278
 Cod outs vss 72f m=1278
 
 * ---- vbp: preamp gates, drain and source on vdd (the .ac gives them about a third more than
@@ -63,27 +63,29 @@ XMP vdd vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1 m=1278 as=2.72p ad=2.72p ps=16.6
 * cascode-gate source XMPB and tail-loop reference XMB
 XMPB vdd vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=639 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR vdd vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=639 as=0.68p ad=0.34p ps=5.36u pd=2.68u
-* vbp wiring in the drawn core's extraction (the sum of the net's C lines, 59.1 fF)
-Cwbp vbp vss 59f m=639
+* vbp wiring in the drawn core's extraction (the sum of the net's C lines, 58.3 fF)
+Cwbp vbp vss 58f m=639
 
 * ---- vbl: latch gates (circuit/latch.spice), drain and source on vss ----
 * stage-1 tail XMT
 XML vss vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 m=639 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * stage-2 feet XMFQ, XMFQB
-XMLF vss vbl vss vss sg13_lv_nmos w=3u l=6u ng=1 m=1278 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* vbl wiring in the drawn core's extraction (32.1 fF)
-Cwbl vbl vss 32f m=639
+XMLF vss vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 m=1278 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* set-gate replica's sink XMRS
+XMLR vss vbl vss vss sg13_lv_nmos w=0.8u l=6u ng=1 m=639 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* vbl wiring in the drawn core's extraction (40.7 fF)
+Cwbl vbl vss 41f m=639
 
 * ---- vrl: the latch's tail catch XMC, its channel on for a common-mode move ----
 XMLC vss vrl vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=639 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- in-core wiring of vcm and vrl (extraction: 1.4 and 18.1 fF a column; vrl reaches the tail
+* ---- in-core wiring of vcm and vrl (extraction: 1.4 and 18.8 fF a column; vrl reaches the tail
 * catch across the latch) ----
 Cwcmc vcm vss 1.4f m=639
-Cwrlc vrl vss 18.1f m=639
+Cwrlc vrl vss 18.8f m=639
 
 * ---- line wiring across the array, 20 pF each: an estimate, the array is not drawn (the drawn
-* core is 120.5 um wide, so 640 columns span 77 mm; 20 pF is 0.26 fF/um) ----
+* core is 123.7 um wide, so 640 columns span 79 mm; 20 pF is 0.25 fF/um) ----
 Cwvaz vaz vss 20p
 Cwvbp vbp vss 20p
 Cwvcm vcm vss 20p

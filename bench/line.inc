@@ -34,7 +34,7 @@
 * same codes and logic edges within 0.1 ns, yet stopped column_stale (timestep too small)
 .param tmax=5n
 .csparam tclk={tclk} lsb={lsb} vin1={vin1} vin2={vin2} w1={w1} w2={w2} s1={s1} s2={s2} nw={nw} tend={tend} vdigital={vddd} lines={lines}
-.csparam ok1={ok1} ok2={ok2} tmax={tmax}
+.csparam ok1={ok1} ok2={ok2} tmax={tmax} c1={c1} c2={c2}
 
 * ramp and pixel shapes: stair() steps once per clock with 1 ns edges, slew() is a linear move
 .func slew(u,n) {min(1,max(0,u/n))}
@@ -102,9 +102,24 @@ echo "line vin=$&vin1 skipped=$&w1 read=$&read1 lsb=$&lsb expect_valid=$&ok1"
 if lines > 1
   echo "line vin=$&vin2 skipped=$&w2 read=$&read2 lsb=$&lsb expect_valid=$&ok2"
 end
+* the spans in which the counter samples dec: cal (reference) and conv (signal) high
+let cs1 = (c1 + 0.5)*tclk
+let ce1 = (c1 + 64.5)*tclk
+let ss1 = (s1 + 0.5)*tclk
+let se1 = (s1 + nw + 0.5)*tclk
+echo "conversion line=1 signal=0 start=$&cs1 stop=$&ce1"
+echo "conversion line=1 signal=1 start=$&ss1 stop=$&se1"
+if lines > 1
+  let cs2 = (c2 + 0.5)*tclk
+  let ce2 = (c2 + 64.5)*tclk
+  let ss2 = (s2 + 0.5)*tclk
+  let se2 = (s2 + nw + 0.5)*tclk
+  echo "conversion line=2 signal=0 start=$&cs2 stop=$&ce2"
+  echo "conversion line=2 signal=1 start=$&ss2 stop=$&se2"
+end
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo) v(ramp) v(pix) v(xcol.xcore.outp) v(xcol.xcore.outn) v(vaz) v(vcm) v(xcol.inp) v(xcol.inn) v(xcol.xcore.lp) v(xcol.xcore.ln)
+wrdata column.dat v(clk) v(valid) v(range_err) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(dec) v(dec_q) v(azo) v(ramp) v(pix) v(xcol.xcore.outp) v(xcol.xcore.outn) v(vaz) v(vcm) v(xcol.inp) v(xcol.inn) v(xcol.xcore.lp) v(xcol.xcore.ln)
 * Bias settling at each storage release (measure/column.py prints the worst as bias_settle_mv):
 * vaz 2 ns before az falls and vrl 2 ns before azo falls (half-level crossings; the switches' own
 * injection is left out), each against its mean over the run's last 1 us, where az and azo have

@@ -10,8 +10,11 @@ XB3N rstb ck2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 XB3P rstb ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage 1 tail, 3 uA in every phase: two units of the bias diode's geometry
-* 1.5 uA left stage 1 too slow to pull a node below vddd - |Vtp| within half a clock with vdd at
-* 1.32 V and vddd at 1.08 V (ff, 100 C): stage 2 never flipped
+* Stage 1 carries no capacitor of its own: its nodes' reset kT/C on their devices, wiring and
+* coupling capacitors is the latch's noise. With 20 fF on each, the falling node slewed so slowly at
+* ss, 100 C that the decision nearest the crossing reached dec 0.67 ns before the sampling edge, and
+* one completed after it (decision deck, schematic); 10 fF still left stage 2 late there on decisions
+* of a few mV once the extracted wiring was added.
 XMT tail vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * input pair, weak inversion
@@ -36,31 +39,36 @@ XMC vdd vrl tail vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XM6 xn xp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM7 xp xn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* stage-1 node capacitance, 20 fF each: its reset kT/C, frozen when the clock falls, is the latch's noise
-XCXN xn vss cap_cmim w=3.7u l=3.7u
-XCXP xp vss cap_cmim w=3.7u l=3.7u
-
 * reset; PMOS because xn and xp rest only one |Vgs| below vdd
 * 2 um wide: at ss, -20 C they rest near 0.6 V, where a 0.5 um device left the last decision standing
 XM5 xn rstb xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* stage 2 set devices, each above a clocked PMOS into its latch node
-* A falling stage-1 node turns one on hard enough to beat its foot. In reset stage 1 rests one
-* |Vgs| below vdd, so with vddd 0.24 V above vdd the set devices saw |Vgs| near 0.75 V there and
-* overpowered both feet: dec flipped in every clock-high phase (design review R27). XM12 and XM13,
-* on ck2, which is high while clk is high, cut both set branches for the whole reset; ck2 rises
-* before rstb falls and falls before rstb rises, so the cut spans stage 1's reset. The clocked
-* device sits at the latch node, so that the stage-1 node's step at reset couples into sq only.
-XM8 sq xn vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM9 sqb xp vddd vddd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM12 q ck2 sq vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM13 qb ck2 sqb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* stage 2 set devices, their gates coupled from stage 1 and reset to vset while clk is high
+* Stage 1 rests one |Vgs| below vdd, stage 2 sits on vddd: a set gate wired to a stage-1 node
+* needed a fall of 0.2 to 0.5 V, which the slewing node did not make within the low phase with vdd
+* above vddd. Reset to the replica level instead, each set device starts every evaluation at the
+* replica's 0.2 uA, whatever the two supplies, and beats its 1.5 uA foot once its stage-1 node has
+* fallen some 150 mV. 25 fF against the gate node's wiring and device passes about two thirds of it.
+XCC8 g8 xn cap_cmim w=4.2u l=4.2u
+XCC9 g9 xp cap_cmim w=4.2u l=4.2u
+* wide and short: weak inversion at the foot current, so the current grows tenfold in some 100 mV
+XM8 q g8 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM9 qb g9 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* set-gate reset: replica of a set device at 0.2 uA, a seventh of a foot
+* The switches are on ck1, which falls first when clk rises and rises first when it falls, so the
+* gates are let go before rstb releases stage 1. They are weak: when stage 1 resets, its nodes move
+* back faster than the switches pull, so each gate returns by its own charge rather than being
+* pushed past vset (a strong switch left a rising node's gate 0.1 V below vset when clk rose, and
+* its set device undid a late flip of stage 2 within the clock-high phase; decision deck,
+* extracted core, ss_cold, vdd 1.32 V, vddd 1.08 V).
+XMR vset vset vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRS vset vbl vss vss sg13_lv_nmos w=0.8u l=6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XS8 g8 ck1 vset vddd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XS9 g9 ck1 vset vddd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * stage 2 keepers, on only in reset (ck1 low while clk is high)
-* With the set branches cut, nothing else holds the high node up in reset: a decision still
-* flipping stage 2 at the rising edge was left with q near 0.5 V and dec moved (vdd 1.32 V,
-* vddd 1.08 V, ff_hot, latch bench). In reset stage 2 is thus a whole latch and regenerates; off
-* while clk is low, the keepers do not fight a set device against its foot.
+* A decision still flipping stage 2 at the rising edge is completed by them rather than left at mid
+* rail; off while clk is low, they do not fight a set device against its foot.
 XMKC kp ck1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKQ q qb kp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKQB qb q kp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -69,10 +77,12 @@ XMKQB qb q kp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 XM10 q qb footq vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM11 qb q footqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* hold limits, 0.75 uA each from vbl
-* One foot a side: a shared foot starves the falling node while the other side still fights.
-XMFQ footq vbl vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMFQB footqb vbl vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* hold limits, 1.5 uA each from vbl, one bias unit
+* One foot a side: a shared foot starves the falling node while the other side still fights. The
+* foot alone pulls the falling node down past its 13 fF of wiring: at 0.75 uA dec fell in the next
+* clock-high phase after a falling decision (decision deck, extracted core).
+XMFQ footq vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMFQB footqb vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * output buffer
 XO1N qo q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -60,7 +60,8 @@ set A_CST_L    24.5
 set A_SW_W     0.3
 set A_SW_L     0.13
 # latch: clock buffers, tail (in two halves), pair (w=2u in two halves), loads, reset, stage 2
-# (set devices, their clocked cuts, the keepers and their clock device), feet, output buffer
+# (set devices, their gates' switches, replica and sink, the keepers and their clock
+# device), feet, output buffer
 set L_BUF_L    0.13
 set L_BUFN_W   0.15
 set L_BUFP_W   0.3
@@ -74,23 +75,26 @@ set L_LOAD_W   2.0
 set L_LOAD_L   0.5
 set L_RST_W    2.0
 set L_RST_L    0.13
-set L_SET_W    0.3
-set L_SET_L    0.6
-set L_CUT_W    0.3
-set L_CUT_L    0.13
+set L_SET_W    2.0
+set L_SET_L    0.13
+set L_SW_W     0.3
+set L_SW_L     1.0
+set L_SINK_W   0.8
+set L_SINK_L   6.0
 set L_KEEP_W   0.3
 set L_KEEP_L   0.13
 set L_HOLD_W   0.3
 set L_HOLD_L   0.13
-set L_FOOT_W   3.0
+set L_FOOT_W   6.0
 set L_FOOT_L   6.0
 set L_O1N_W    0.15
 set L_O1P_W    0.3
 set L_O2N_W    0.3
 set L_O2P_W    0.6
-# noise capacitors: preamp outputs and latch stage-1 nodes to vss (0 = none)
+# noise capacitors: preamp outputs and latch stage-1 nodes to vss (0 = none); set-gate coupling
 set P_COUT_W   10.0
-set L_CX_W     3.7
+set L_CX_W     0
+set L_CC_W     4.2
 
 # ---- drawing rules (um)
 set GAP     1.0   ;# between devices in a row
@@ -171,10 +175,12 @@ dev LDR   n $L_PAIR_W $L_PAIR_L 1 vss vss vss
 dev L6    p $L_LOAD_W $L_LOAD_L 1 l.xn vdd l.xp vdd
 dev L7    p $L_LOAD_W $L_LOAD_L 1 vdd l.xp l.xn vdd
 dev L5    p $L_RST_W $L_RST_L 1 l.xp l.xn l.rstb vdd
-dev L8    p $L_SET_W $L_SET_L 1 vddd l.sq l.xn vddd
-dev L9    p $L_SET_W $L_SET_L 1 l.sqb vddd l.xp vddd
-dev L12   p $L_CUT_W $L_CUT_L 1 l.sq l.q l.ck2 vddd
-dev L13   p $L_CUT_W $L_CUT_L 1 l.qb l.sqb l.ck2 vddd
+dev L8    p $L_SET_W $L_SET_L 1 vddd l.q l.g8 vddd
+dev L9    p $L_SET_W $L_SET_L 1 l.qb vddd l.g9 vddd
+dev LS8   p $L_SW_W $L_SW_L 1 l.vset l.g8 l.ck1 vddd
+dev LS9   p $L_SW_W $L_SW_L 1 l.g9 l.vset l.ck1 vddd
+dev LR    p $L_SET_W $L_SET_L 1 l.vset vddd l.vset vddd
+dev LRS   n $L_SINK_W $L_SINK_L 1 l.vset vss vbl
 dev LKC   p $L_KEEP_W $L_KEEP_L 1 l.kp vddd l.ck1 vddd
 dev LKQ   p $L_KEEP_W $L_KEEP_L 1 l.kp l.q l.qb vddd
 dev LKQB  p $L_KEEP_W $L_KEEP_L 1 l.qb l.kp l.q vddd
@@ -187,9 +193,13 @@ dev O1P   p $L_O1P_W $L_BUF_L 1 l.qo vddd l.q vddd
 dev O2N   n $L_O2N_W $L_BUF_L 1 dec vss l.qo
 dev O2P   p $L_O2P_W $L_BUF_L 1 dec vddd l.qo vddd
 
-# noise capacitors; the storage pair side by side at the axis
+# noise and set-gate capacitors; the storage pair side by side at the axis
 set capsL {CN}
 set capsR {CP}
+cap CC8 $L_CC_W l.g8 l.xn
+cap CC9 $L_CC_W l.g9 l.xp
+set capsL [linsert $capsL 0 CC9]
+lappend capsR CC8
 if {$L_CX_W > 0} {
     cap CXN $L_CX_W l.xn vss
     cap CXP $L_CX_W l.xp vss
@@ -216,8 +226,8 @@ set rows [list \
     [list p {MPF tap:p.cg gap tap:vdd MPB MB tap:vdd MD tap:vdd MP tap:vdd}] \
     [list n {tap:vss B1N B2N B3N DRN O2N tap:vss}] \
     [list p {tap:vdd B3P DRP tap:vdd gap tap:vddd B1P B2P O2P tap:vddd}] \
-    [list n {tap:vss LFQB L11 ^tap:vss L10 LFQ O1N tap:vss}] \
-    [list p {tap:vddd LKQB L13 L9 ^LKC L8 L12 LKQ tap:vddd O1P tap:vddd}] \
+    [list n {tap:vss LFQB L11 ^tap:vss L10 LFQ O1N tap:vss LRS tap:vss}] \
+    [list p {tap:vddd LKQB LS9 L9 ^LKC L8 LS8 LKQ tap:vddd O1P LR tap:vddd}] \
     [list p {tap:vdd SN L7 ^L5 L6 SP tap:vdd}] \
     [list n {LTa tap:vss LDL L2a L2b tap:vss ^LMC tap:vss L1b L1a LDR tap:vss LTb}] \
 ]
@@ -232,7 +242,7 @@ foreach name [dict keys $devs] {
 }
 
 # mirror pairs, left net first: the left one's trunk left of the axis, the right one's mirrored
-set mirrors {{outn outp} {inp inn} {p.x1 p.x2} {ln lp} {l.footqb l.footq} {l.qb l.q} {l.sqb l.sq} {l.xp l.xn}}
+set mirrors {{outn outp} {inp inn} {p.x1 p.x2} {ln lp} {l.footqb l.footq} {l.qb l.q} {l.g9 l.g8} {l.xp l.xn}}
 set partner {}
 foreach pr $mirrors { lassign $pr a b; dict set partner $a $b; dict set partner $b $a }
 set signal {l.xp l.xn ln lp outn outp inp inn p.x1 p.x2}

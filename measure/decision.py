@@ -2,20 +2,18 @@
 
 The crossing times come from the deck ('crossing at=T end=T'): the moment when the straight line
 through the ramp's steps meets the pixel level. The decision is the first rising clock edge at
-which the latch output is high, the edge where the counter's flop takes it.
+which the latch output is high, the edge where the counter's flop takes it. For each window that
+decided, dec_setup_ns is how long before that edge dec last crossed half of vddd; dec_moved_high
+counts the clock-high phases from each crossing to one period after its decision in which dec
+crossed it (measure/sampling.py). The large ramp step that opens each window is no conversion's and
+is left out of that count.
 """
 import os
 
 import numpy as np
 
+from measure.sampling import moves_while_high, rising_edges, setup_before
 from measure.waves import MeasureError, read_records, read_wrdata, run_in_folder
-
-
-def rising_edges(time, clock, threshold):
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def decision_delay(edges, time, dec, threshold, crossing, end):
@@ -85,14 +83,26 @@ def main(folder):
     threshold = levels["vddd"] / 2
     edges = rising_edges(time, waves["clk"], threshold)
 
-    delays, decided = [], []
+    period = levels["period"]
+    delays, decided, setups, moves = [], [], [], 0
     for crossing in crossings:
         delay = decision_delay(edges, time, waves["dec"], threshold, crossing["at"], crossing["end"])
         delays.append(delay)
         decided.append(crossing["at"] + delay)
+        # a window that no edge decided prints the window's length as its delay, and no setup
+        edge = crossing["at"] + delay
+        on_edge = np.min(np.abs(edges - edge)) < 1e-12
+        if on_edge and np.interp(edge, time, waves["dec"]) > threshold:
+            setups.append(setup_before(edge, time, waves["dec"], threshold))
+        moves += moves_while_high(time, waves["clk"], waves["dec"], threshold, crossing["at"],
+                                  max(edge, crossing["at"]) + period)
     for delay in delays:
         print(f"delay_ns = {1e9 * delay:.2f}")
     print(f"delay_mean_ns = {1e9 * np.mean(delays):.2f}")
+    for setup in setups:
+        print(f"dec_setup_ns = {1e9 * setup:.2f}")
+
+    print(f"dec_moved_high = {moves}")
 
     start, stop = window["start"], window["stop"]
     mask = (time >= start) & (time <= stop)
@@ -102,7 +112,7 @@ def main(folder):
     power = (levels["vdd"] * window_mean(time, waves["i_vdd"], start, stop)
              + levels["vddd"] * window_mean(time, waves["i_vddd"], start, stop))
     print(f"column_uw = {1e6 * power:.3f}")
-    variation = supply_variation(time, waves["i_vdd"], levels["period"], decided)
+    variation = supply_variation(time, waves["i_vdd"], period, decided)
     print(f"avdd_variation_pct = {variation:.2f}")
 
 

@@ -28,6 +28,7 @@ PAIRS = [
     ("latch.spice", "latch", ["XMT"], "XML", 639),
     ("latch.spice", "latch", ["XMFQ", "XMFQB"], "XMLF", 1278),
     ("latch.spice", "latch", ["XMC"], "XMLC", 639),
+    ("latch.spice", "latch", ["XMRS"], "XMLR", 639),
 ]
 
 

@@ -747,3 +747,50 @@ Fix: the bench ends with status 0 after printing failures = N, and nonzero only 
 (a missing or garbled parameter file, the watchdog); row logic_bench's command is `make -s
 logic-run`, while `make logic-model` still fails on N > 0. On a patched copy: logic-run status 0
 with failures = 2, logic-model status 2, and a garbled parameter file status 2.
+
+## Latch stage 2 late with the supplies apart and on slow devices when hot
+Seen: the decision deck (extracted core, bias block, array load) read no decision in any of its 8
+windows at tt with vdd 1.32 V and vddd 1.08 V (delay_ns 556.3 to 600, the windows' lengths). With
+equal supplies at tt dec settled only 0.07 to 3.47 ns before the sampling edge and crossed half of
+vddd in 2 clock-high phases after its decisions (dec_setup_ns and dec_moved_high of measure/decision.py, run on that
+latch). On the scratch latch deck below, ss devices at 100 C with the same supplies left stage 2
+behind stage 1 in 70 of 160 evaluations, and 3 with both supplies at 1.08 V. No row held these cases: the corners move both supplies together, the latch
+deck drives lp and ln from ideal sources, and its supplies-apart rows ran at ff_hot alone.
+Cause: stage 2's PMOS set devices had their gates on stage 1's nodes, which rest one |Vgs| below
+vdd, while their sources sit on vddd. With vdd above vddd the falling node had to fall 0.4 to 0.5 V
+before a set device beat its 0.75 uA foot. After stage 1 decides, that node slews at about half of
+the 3 uA tail over some 60 fF, 12 to 20 mV/ns, and did not get there within the 25 ns low phase
+(scratch decision deck with the latch's inner nodes saved: lp - ln climbed to +30 mV over 7 clocks
+while dec stayed low).
+Attempts, each first on a scratch latch deck (the schematic latch with the extraction's wire loads,
+vbl and vrl at the bias's levels for each case, slow input ramps through zero), then on scratch runs
+of the decision deck on the extracted core with the latch's inner nodes saved:
+1. Set gates coupled from stage 1 through 15 fF and reset while clk is high to vset, the gate of a
+   replica of a set device at 0.1 uA, so that every evaluation starts each set device at the same
+   current whatever the supplies; set devices 2u/0.13u (weak inversion at the foot current), the
+   clocked cuts removed, stage-1 capacitors 10 fF. Every window decided (tt 244.2 to 288.0 ns),
+   but dec fell after falling decisions within the next clock-high phase (7 phases at tt): the
+   0.75 uA foot alone pulls the falling stage-2 node down past about 20 fF, 13 fF of it wiring.
+2. Feet 1.5 uA, replica 0.2 uA, coupling capacitors 25 fF and the stage-1 capacitors removed (at
+   10 fF decisions of a few mV were still late at ss, 100 C; the noise estimate rose from 131.3 to
+   145.6 uVrms): every window decided, worst of 8 within 263.0 to 356.8 ns. One case then failed:
+   a late decision at ss_cold (vdd 1.32 V, vddd 1.08 V) was undone within the clock-high phase,
+   since the set-gate switch pulled the rising node's gate to vset before stage 1 reset and
+   stage 1's return then pushed it 0.1 V below vset. Weak switches (0.3u/1u) mend it: each gate
+   returns by its own charge. Stage-1 loads of 1u/0.5u, tried for speed, left 40 and 42 wrong
+   decisions at ss_cold with vdd 1.08 V (latch deck; the reset device could not equalise the lower
+   nodes).
+3. Dummies on ck2 on each set gate, to take back the 50 to 110 mV that the switch and stage 1's
+   reset gate put on the set gates as evaluation starts (scratch latch deck): stage 2 followed
+   stage 1 in 2.6 to 8.2 ns in place of 7.2 to 10.6 ns there, but the column power at tt rose to
+   10.536 uW (0.6u/0.5u dummies) and 10.656 uW (1.2u/0.5u), over the specification's 10 uW, so the
+   dummies were taken out again.
+Fix: attempt 2 with the weak switches. Decision delay, worst of 8 crossings, 263.0 to 356.8 ns over
+the eight cases (figures in doc/datasheet.md). What is left: stage 2 follows stage 1 8.5 to 12.1 ns
+after its nodes stand 0.2 V apart, so a crossing whose latch input lies within a fraction of a millivolt of the
+threshold, which stage 1 decides only 13 to 16 ns into the low phase, reaches dec within the setup
+time of the next edge or just after it. Of the 8 crossings, which are spread over one clock and so
+over 1/8-LSB steps of the latch input, one does so at ff_hot with vdd 1.32 V and vddd 1.08 V
+(0.42 ns) and one on slow devices at 100 C in each supply case (0.60 ns, and a crossing 0.5 to
+0.6 ns after an edge); rows decision_setup_apart, decision_setup_slow_hot and
+decision_dec_still_slow_hot are listed in signoff/pending.
