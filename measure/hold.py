@@ -85,9 +85,9 @@ def crossing_level(waves, edge, period):
     The counter samples dec at the rising clock edges, so the decision that dec_q shows at edge
     was taken at the falling clock edge half a period before, on the step that the ramp took at
     the rising edge before that. z is read 1 ns before each falling edge and the ramp 1 ns before
-    the next step; the crossing is the last zero of z from 8 clocks before that decision to 2 after."""
+    the next step; the crossing is the last zero of z from 8 clocks before that decision to 4 after."""
     first = round(edge / period) - 1
-    clocks = np.arange(first - 8, first + 3)
+    clocks = np.arange(first - 8, first + 5)
     z = np.array([difference(waves, "lp", "ln", (k + 0.5) * period - 1e-9) for k in clocks])
     ramp = np.array([value_at(waves, "ramp", (k + 1) * period - 1e-9) for k in clocks])
     rising = np.nonzero((z[:-1] <= 0) & (z[1:] > 0))[0]

@@ -20,7 +20,7 @@ absolute value, with its sign kept.
 The shift of the crossing, as measure.hold defines it for the transistor benches: in each
 conversion the ramp level at which the latch input z = lp - ln passes zero, interpolated between
 the clocks around the trip (the last rise of z through zero from 8 clocks before the decision that
-stopped the counter to 2 after it), and
+stopped the counter to 4 after it), and
 
     shift = pixel move - (r_ref - r_sig)
 
@@ -34,7 +34,7 @@ from measure.waves import MeasureError, read_records
 
 LSB = 0.5e-3
 LINE_FIELDS = ("n", "vin", "code", "valid", "range_err", "pix_ref", "pix_sig")
-WINDOW = 11   # clocks recorded around each trip: 8 before the decision, the decision, 2 after
+WINDOW = 13   # clocks recorded around each trip: 8 before the decision, the decision, 4 after
 
 
 def worst(values):

@@ -34,7 +34,7 @@
 //
 // Records, one 'line' a line, and for each of its conversions one 'cross' with the decision
 // clock that the counter stopped on (the clock before dec_q's first rise inside the phase, as
-// measure/hold.py takes it) and, for the clocks from 8 before it to 2 after it, the ramp level at
+// measure/hold.py takes it) and, for the clocks from 8 before it to 4 after it, the ramp level at
 // the column and the latch input z = lp - ln (the model's latch_input, without vos_l) at the
 // falling edge, where the model decides. conv=0 is the reference, conv=1 the signal conversion;
 // clock=-1 says that the phase never tripped. Python takes the crossing levels from them
@@ -51,7 +51,7 @@ module line_tb;
     localparam int GUARD = 16;          // short guard: the model starts at its operating point
     localparam int A1 = 30;             // clock after which the first az falls
     localparam int BEFORE = 8;          // clocks recorded before the decision that stopped
-    localparam int AFTER = 2;           // and after it
+    localparam int AFTER = 4;           // and after it
     localparam int DEPTH = 4096;        // ring of recorded clocks, longer than a line
     localparam int MAXLINES = 100000;
 

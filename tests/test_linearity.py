@@ -93,7 +93,7 @@ def test_code_errors_of_known_codes():
 
 def test_crossing_level_and_shift_of_a_known_line():
     # z rises 6 mV a step as the ramp falls 0.5 mV a clock; zero 0.3 of a step below 0.5985 V
-    ramp = 0.602 - LSB * np.arange(11)
+    ramp = 0.602 - LSB * np.arange(linearity.WINDOW)
     z = 6e-3 * (0.5985 - 0.3 * LSB - ramp) / LSB
     r_ref = linearity.crossing_level(ramp, z)
     assert r_ref == pytest.approx(0.5985 - 0.3 * LSB, abs=1e-12)
@@ -104,15 +104,15 @@ def test_crossing_level_and_shift_of_a_known_line():
 
 
 def test_crossing_level_takes_the_last_rise():
-    ramp = 0.602 - LSB * np.arange(11)
-    z = np.array([-3, -2, 1, -1, -0.5, 0.5, 1.5, 2.5, 3.5, 4.5, 5.5]) * 1e-3
+    ramp = 0.602 - LSB * np.arange(linearity.WINDOW)
+    z = np.array([-3, -2, 1, -1, -0.5, 0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5]) * 1e-3
     assert linearity.crossing_level(ramp, z) == pytest.approx(ramp[4] - 0.5 * LSB, abs=1e-12)
 
 
 @pytest.mark.parametrize("damage", ["falling_z", "nan", "short", "rising_ramp"])
 def test_crossing_level_refuses_a_bad_window(damage):
-    ramp = 0.602 - LSB * np.arange(11)
-    z = np.linspace(-5e-3, 5e-3, 11)
+    ramp = 0.602 - LSB * np.arange(linearity.WINDOW)
+    z = np.linspace(-5e-3, 5e-3, linearity.WINDOW)
     if damage == "falling_z":
         z = -z
     elif damage == "nan":
@@ -150,7 +150,7 @@ def test_bad_sweep_fails(damage):
 
 
 def window(first_ramp):
-    ramp = first_ramp - LSB * np.arange(11)
+    ramp = first_ramp - LSB * np.arange(linearity.WINDOW)
     z = 6e-3 * (ramp[7] - 0.4 * LSB - ramp) / LSB
     return " ".join(f"ramp_{j}={r:.10e} z_{j}={v:.8e}" for j, (r, v) in enumerate(zip(ramp, z)))
 

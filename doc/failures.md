@@ -715,14 +715,16 @@ Cause: not traced; the second plan review's C1 (the preamp offset against the ga
 input range), at a seed whose devices take the preamp near the edge of a region at the bottom of the
 range. The transistors' transfer deck runs other draws for the same seed numbers (its instances come
 in another order), so this seed has not run on a transistor line.
-Fix: none yet; row fpn_shift is listed in signoff/pending.
+Fix: none made to the preamp. With the latch of commit 73b407b, whose added devices change every
+sample's draws, no sample of the 30 reads a shift outside 0.5 LSB (the last entry of this file).
 
 ## The model's fast hot crossings sit just over half an LSB on three seeds
 Seen: the same scratch run at ff_hot: shifts 0.5655, 0.5430 and 0.5426 LSB at samples 1, 2 and 7,
 the others 0.233 to 0.491 (row fpn_shift_corners); ss_cold 0.017 to 0.211.
 Cause: leakage on the held nodes over a whole line at 100 C; the model's nominal line reads 0.377
 LSB against the transistors' 0.312, so part of the margin may be the model's.
-Fix: none yet; listed in signoff/pending.
+Fix: none made to the hold nodes. With the latch of commit 73b407b the ten samples at ff_hot read
+-0.192 to 0.489 LSB (the last entry of this file), within the row but with little margin.
 
 ## One input of the model's sweep reads a code below the one before it
 Seen: the linearity command at tt in the clean-clone run of commit 45d485d: 256.000 mV reads code 511
@@ -794,3 +796,17 @@ over 1/8-LSB steps of the latch input, one does so at ff_hot with vdd 1.32 V and
 (0.42 ns) and one on slow devices at 100 C in each supply case (0.60 ns, and a crossing 0.5 to
 0.6 ns after an edge); rows decision_setup_apart, decision_setup_slow_hot and
 decision_dec_still_slow_hot are listed in signoff/pending.
+
+## The model's crossing went unread on mismatch samples with a large latch offset
+Seen: the clean-clone run of commit 73b407b: the fpn command stopped on samples 8 and 21 at tt and
+sample 8 at ss_cold and ff_hot with "z does not rise through zero around the trip", so rows
+fpn_shift and fpn_shift_corners read no value there and fixed_pattern_noise was not measured. Those
+samples' latch offsets (vos_l) read 13.1 to 16.4 mV.
+Cause: the latch's nominal offset is now -0.43 mV at tt, where the latch before it read -4.2 mV and
+pulled such samples back. With 13 mV of latch offset the latch trips some 2.5 clocks before z = lp -
+ln passes zero, while the crossing was read over the 8 clocks before the decision and the 2 after it.
+Fix: 4 clocks after the decision, recorded by model/line_tb.sv and read by measure/linearity.py and,
+for the transistor decks, by measure/hold.py. On the run's own transfer and hold folders measure/hold
+then prints the same shifts to the printed digits. The fpn command over all 50 samples (scratch run
+of this tree) then read every sample: fpn_shift -0.110 to 0.320 LSB, fpn_shift_corners 0.023 to 0.174
+LSB at ss_cold and -0.192 to 0.489 LSB at ff_hot, fixed_pattern_noise 0.450 LSB.
