@@ -109,9 +109,9 @@ transfer-seeds: rtl
 # Outside CI: the ramp-line disturbance that follows the decisions, from the decision deck with and
 # without crossings at tt (pinned to tt's own temperature and supplies, which the project's rows on
 # the decision deck would otherwise move), and its estimate for 640 columns (design review R28).
-# The lines: the bench's 5 pF and this column's Cs (3 pF) in series with its gate node (about 20.2 fF: 9.1 fF of
-# the core's extracted wiring, 4 fF of the column's, 7 fF of the pair's gates), 5.02 pF; the array's
-# line with az open, 640 such series pairs and 5 pF of wiring, 17.84 pF.
+# The lines: the bench's 5 pF and this column's Cs (3 pF) in series with its gate node (about
+# 20.2 fF: 9.1 fF of the core's extracted wiring, 4 fF of the column's, 7 fF of the pair's gates),
+# 5.02 pF; the array's line with az open, 640 such series pairs and 5 pF of wiring, 17.84 pF.
 .PHONY: kick-pair
 kick-pair: rtl
 	$(SIGNOFF) sim $(CONFIG) decision decision_still --corner tt --at temp=27 --at vdd=1.2 --at vddd=1.2 \

@@ -10,11 +10,9 @@ XB3N rstb ck2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 XB3P rstb ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * stage 1 tail, 3 uA in every phase: two units of the bias diode's geometry
-* Stage 1 carries no capacitor of its own: its nodes' reset kT/C on their devices, wiring and
-* coupling capacitors is the latch's noise. With 20 fF on each, the falling node slewed so slowly at
-* ss, 100 C that the decision nearest the crossing reached dec 0.67 ns before the sampling edge, and
-* one completed after it (decision deck, schematic); 10 fF still left stage 2 late there on decisions
-* of a few mV once the extracted wiring was added.
+* Stage 1 carries no capacitor of its own, since its falling node's slew sets how soon stage 2 is
+* set on slow devices when hot; the reset kT/C on its devices, wiring and coupling capacitors is the
+* latch's noise.
 XMT tail vbl vss vss sg13_lv_nmos w=12u l=6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * input pair, weak inversion
@@ -44,11 +42,11 @@ XM7 xp xn vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XM5 xn rstb xp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * stage 2 set devices, their gates coupled from stage 1 and reset to vset while clk is high
-* Stage 1 rests one |Vgs| below vdd, stage 2 sits on vddd: a set gate wired to a stage-1 node
-* needed a fall of 0.2 to 0.5 V, which the slewing node did not make within the low phase with vdd
-* above vddd. Reset to the replica level instead, each set device starts every evaluation at the
-* replica's 0.2 uA, whatever the two supplies, and beats its 1.5 uA foot once its stage-1 node has
-* fallen some 150 mV. 25 fF against the gate node's wiring and device passes about two thirds of it.
+* Stage 1 rests one |Vgs| below vdd and stage 2 sits on vddd, so a set gate wired to a stage-1 node
+* would need a fall of 0.2 to 0.5 V, more with vdd above vddd. Reset to the replica level, each set
+* device starts every evaluation at the replica's 0.2 uA whatever the two supplies, and beats its
+* 1.5 uA foot once its stage-1 node has fallen some 150 mV. 25 fF against the gate node's wiring and
+* device passes about 60 % of the fall.
 XCC8 g8 xn cap_cmim w=4.2u l=4.2u
 XCC9 g9 xp cap_cmim w=4.2u l=4.2u
 * wide and short: weak inversion at the foot current, so the current grows tenfold in some 100 mV
@@ -57,11 +55,10 @@ XM9 qb g9 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * set-gate reset: replica of a set device at 0.2 uA, a seventh of a foot
 * The switches are on ck1, which falls first when clk rises and rises first when it falls, so the
-* gates are let go before rstb releases stage 1. They are weak: when stage 1 resets, its nodes move
-* back faster than the switches pull, so each gate returns by its own charge rather than being
-* pushed past vset (a strong switch left a rising node's gate 0.1 V below vset when clk rose, and
-* its set device undid a late flip of stage 2 within the clock-high phase; decision deck,
-* extracted core, ss_cold, vdd 1.32 V, vddd 1.08 V).
+* gates are let go before rstb releases stage 1. They are weak on purpose: when stage 1 resets,
+* its nodes move back faster than the switches pull, so each gate returns by its own charge. A
+* strong switch clamped the rising node's gate first, stage 1's return then pushed it 0.1 V below
+* vset, and its set device could undo a late flip of stage 2 while clk was high.
 XMR vset vset vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRS vset vbl vss vss sg13_lv_nmos w=0.8u l=6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XS8 g8 ck1 vset vddd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -79,8 +76,8 @@ XM11 qb q footqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 
 * hold limits, 1.5 uA each from vbl, one bias unit
 * One foot a side: a shared foot starves the falling node while the other side still fights. The
-* foot alone pulls the falling node down past its 13 fF of wiring: at 0.75 uA dec fell in the next
-* clock-high phase after a falling decision (decision deck, extracted core).
+* foot alone pulls the falling node down past its 13 fF of wiring, too slowly at 0.75 uA to finish a
+* falling decision within the low phase.
 XMFQ footq vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMFQB footqb vbl vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 

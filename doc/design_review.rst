@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading before any circuit was drawn (R1 to R12), by a second reading of the
 plan against the specification (C1, C2), once the first whole column had been read and run
 (R13 to R23), once the drawn core had been read and run (R24 to R33), and by a reading of the
-revised plan (R34 to R38). Each row gives the failing case, its severity, the fix taken into the design, the test
+revised plan (R34 to R38); R39 comes from runs of the decision deck with the supplies apart. Each row gives the failing case, its severity, the fix taken into the design, the test
 or run that covers it, and what that run gave. Unless a row says otherwise the results come from the
 clean-clone sign-off run named in doc/datasheet.md, on the extracted core with the sampler and bias as
 schematics. Open items are listed in signoff/pending.
@@ -44,7 +44,7 @@ schematics. Open items are listed in signoff/pending.
      - medium
      - The row runs 30 seeds at each of the three corners, 5 us each.
      - offset bench, row residual_offset
-     - -1.67 to 2.18 mV (tt), -1.41 to 1.94 mV (ss_cold), -1.73 to 2.35 mV (ff_hot); the deck reads dec as the
+     - -2.18 to 1.97 mV (tt), -1.69 to 1.92 mV (ss_cold), -2.36 to 2.10 mV (ff_hot); the deck reads dec as the
        counter samples it (doc/failures.md)
    * - R5
      - A model with one coupling factor and constant gain, delay and offset shows no error after
@@ -56,7 +56,7 @@ schematics. Open items are listed in signoff/pending.
        -3.607 and +3.593 LSB (codes 903 and 896); the linearity and fpn commands, whose
        parameters come from block runs at each corner and seed (model/params.py, droop rates
        included)
-     - tests pass; model_transfer met at every corner (worst -1, -1 and +0.75 LSB at tt, ss_cold and ff_hot); fpn_shift -2.03 LSB at seed 26 at tt (unmet, listed), the other 29 seeds within -0.058 to 0.312 LSB
+     - tests pass; model_transfer met at every corner (worst -0.75, -1 and +0.75 LSB at tt, ss_cold and ff_hot); fpn_shift -0.110 to 0.320 LSB over the 30 seeds at tt
    * - R6
      - 400 fF sampling capacitors: their ratio moves the 450 mV crossing by 0.78 LSB at one sigma.
      - high
@@ -65,7 +65,7 @@ schematics. Open items are listed in signoff/pending.
      - make transfer-seeds (30 seeds at 450 mV at each corner, doc/transfer_seeds.md); the model's
        fpn rows (30 seeds at tt, 10 at each extreme); rows transfer_mismatch and
        transfer_mismatch_shift (3 seeds at ff_hot on the transistors, in CI)
-     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
+     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.009, 0.003 and -0.171 LSB; the 30-seed record (doc/transfer_seeds.md) ran 12, 10
        and 12 seeds on an earlier latch with 2 pF Cs (worst -1, +1, -1 LSB, no miss) and was not run again
    * - R7
      - A fixed vaz puts the pair in triode at ff, 100 C, 1.08 V (gain 2.6).
@@ -79,23 +79,23 @@ schematics. Open items are listed in signoff/pending.
      - Cascoded pair and regulated tail; gain flat over the range.
      - preamp bench prints gain_flatness_pct; row transfer_mismatch
      - flatness 1.22% (tt), 0.41% (ss_cold), 1.92% (ff_hot), over the plan's 1% at tt and ff_hot since the pair was shortened (R13);
-       transfer_mismatch transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; transfer_shift -0.043, -0.042 and -0.031 LSB
+       transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.009, 0.003 and -0.171 LSB; transfer_shift -0.042, -0.042 and -0.027 LSB
    * - R9
      - vaz and vrl carry the array's switched capacitors at enable; benches loaded them with a few pF.
      - high
      - Array loads switched by az and azo in every bench; vaz buffered; first auto-zero held until
        the lines settle.
      - column bench from enable; startup bench with bench/array_load.inc (rebuilt, R24)
-     - function 0 LSB on both lines at every corner; bias_startup 6.46 to 9.66 us; bias_settle 0.010 to
-       0.032 mV
+     - function 0 LSB on both lines at every corner; bias_startup 8.51 to 9.80 us; bias_settle 0.017 to
+       0.050 mV
    * - R10
      - Clock quantization decides the model agreement by chance of phase.
      - medium
      - Delay over 8 crossings spread evenly over one clock period; worst for the row, means for the
        agreement.
      - decision bench; tests/test_measure.py delay cases
-     - decision_delay worst 356.8 ns (ss_cold); model_delay_agreement (means of the 8 delays on the model and
-       on the transistors) 0.125, 0.125 and 0.375 at tt, ss_cold and ff_hot; the 8 delays agree within 0.05 ns but where the model decides one clock early (crossing 0 at tt and ff_hot, 7 at ss_cold and ff_hot, 6 at ff_hot)
+     - decision_delay worst 319.3 ns (ss_cold); model_delay_agreement (means of the 8 delays on the model and
+       on the transistors) 0.5 at every corner; the 8 delays agree within 0.05 ns but where the model decides one clock early (four crossings of eight at each corner)
    * - R11
      - NMOS or CMOS storage switches leak about 3 nA at 100 C and lose the stored offset within the
        reference conversion.
@@ -116,15 +116,15 @@ schematics. Open items are listed in signoff/pending.
        switches, latch input pair 2u/0.3u; then the latch tail catch, Cst 900 fF and Cs 3 pF (R26).
      - row hold_ff_hot, whose bench prints the drift of inp - inn and lp - ln; make crossings runs
        the same line at tt and ss_cold
-     - hold_ff_hot 0 LSB; hold_shift_ff_hot 0.312 LSB: 129.2 uV on the gate nodes, 42.9 uV on the
-       storage nodes, -16.3 uV else; the lines at tt and ss_cold ran on an earlier latch
+     - hold_ff_hot 0 LSB; hold_shift_ff_hot 0.315 LSB: 129.3 uV on the gate nodes, 45.5 uV on the
+       storage nodes, -17.1 uV else; the lines at tt and ss_cold ran on an earlier latch
        (doc/crossings.md, -1 and 0 LSB) and not again
    * - R14
      - The noise estimate read 268.4 uVrms against 200.
      - high
      - 150 fF on each preamp output, 20 fF on each latch stage-1 node, Cs 3 pF, Cst 900 fF.
      - row input_noise, every term printed
-     - 131.3 uVrms for the code, 116.8 for one comparison (tt)
+     - 139.8 uVrms for the code, 121.6 for one comparison (tt)
    * - R15
      - A line converted across an enable drop read valid and 16 LSB off.
      - high
@@ -169,7 +169,7 @@ schematics. Open items are listed in signoff/pending.
      - high
      - en level-shifted to vdd inside the bias.
      - rows preamp_gain_supplies_apart and bias_startup_supplies_apart; make crossings
-     - preamp gain 10.59 to 10.79 and start-up within 7.78 us at ff_hot with vdd 1.32 V and vddd 1.08 V; no wrong latch decision with the supplies apart either way; the core's inverters on vdd with vddd-level inputs drew 0.62 uA more at that crossing
+     - preamp gain 10.59 to 10.79 and start-up within 9.80 us at ff_hot with vdd 1.32 V and vddd 1.08 V; no wrong latch decision with the supplies apart either way; the core's inverters on vdd with vddd-level inputs drew 0.62 uA more at that crossing
        (preamp bench, before the latch change), not yet mended
    * - R22
      - With the core drawn, the noise command lost its schematic parts.
@@ -193,9 +193,7 @@ schematics. Open items are listed in signoff/pending.
      - the model's fpn rows (a whole-length 450 mV line on 30 seeds at tt and 10 at each extreme, each
        seed's gain and offset at both ends of the range from its own block runs); rows
        transfer_mismatch and transfer_mismatch_shift on the transistors (3 seeds at ff_hot)
-     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.242, 0.073 and -0.036 LSB; on the model, seed 26 at tt reads -2.03 LSB of shift (code +2 LSB): its gain is
-       15.58 at the top of the range and 20.11 at the bottom, with a 3.6 mV offset (unmet, listed in
-       signoff/pending; doc/failures.md)
+     - transfer_mismatch 0 LSB on all 3 seeds at ff_hot, transfer_mismatch_shift 0.009, 0.003 and -0.171 LSB; on the model every seed within 0.5 LSB (worst 0.320 LSB at tt, 0.489 LSB at ff_hot); with the latch before, seed 26 at tt read -2.03 LSB, its gain 15.58 at the top of the range and 20.11 at the bottom with a 3.6 mV offset (doc/failures.md)
    * - C2
      - Gate-node leakage drifts the stored level over the 49 us between the crossings at ff_hot.
      - high
@@ -215,8 +213,8 @@ schematics. Open items are listed in signoff/pending.
      - tests/test_array_load.py (sizes, counts and wiring against the netlists and
        circuit/core_wireload.spice); startup, cmloop and every line deck with the load; row
        bias_settle
-     - tests pass; bias_startup 6.46 to 9.66 us; phase margins 70.5 to 111.0 deg; bias_settle 0.023,
-       0.032 and 0.010 mV (tt, ss_cold, ff_hot); function 0 LSB on both lines at every corner
+     - tests pass; bias_startup 8.51 to 9.80 us; phase margins 70.5 to 110.9 deg; bias_settle 0.017,
+       0.029 and 0.050 mV (tt, ss_cold, ff_hot); function 0 LSB on both lines at every corner
    * - R25
      - The line decks returned the ramp and the pixel while az was closed; the ramp was still 3.7 to
        7.5 mV off when the second az fell.
@@ -235,17 +233,19 @@ schematics. Open items are listed in signoff/pending.
        with the device table and the three attempts).
      - measure/hold.py (tests/test_hold.py: known shift, both signs, garbled input); rows
        transfer_shift (450 mV, every corner) and hold_shift_ff_hot
-     - transfer_shift -0.043, -0.042, -0.031 LSB; hold_shift_ff_hot 0.312 LSB, hold_ff_hot 0 LSB
+     - transfer_shift -0.042, -0.042, -0.027 LSB; hold_shift_ff_hot 0.315 LSB, hold_ff_hot 0 LSB
    * - R27
      - Latch stage 2 lost its state in every reset with vddd 0.24 V above vdd: dec moved in all 120
        clock-high phases.
      - high
-     - Clocked cut devices (XM12, XM13 on ck2) open both set branches while clk is high, and keepers
-       (on ck1) make stage 2 a whole latch in reset.
-     - latch deck prints dec_moves; rows latch_hold_supplies_apart and latch_hold_supplies_apart_low
-     - 0 at ff_hot (vdd 1.32 V, vddd 1.08 V) and at ss_cold (vdd 1.08 V, vddd 1.32 V), on the
-       schematic latch; no wrong decision in either case. The line and decision decks run the
-       extracted latch with equal supplies only
+     - The set gates are coupled from stage 1 and held while clk is high at vset, the gate of a
+       replica set device at 0.2 uA, so in reset each set device carries about an eighth of its
+       1.5 uA foot whatever the supplies; keepers (on ck1) make stage 2 a whole latch in reset.
+     - latch deck prints dec_moves; rows latch_hold_supplies_apart and latch_hold_supplies_apart_low;
+       the decision deck's dec_moved_high, rows decision_dec_still and decision_dec_still_apart
+     - latch deck 0 at tt and ff_hot (vdd 1.32 V, vddd 1.08 V) and at ss_cold (vdd 1.08 V, vddd
+       1.32 V), schematic latch, no wrong decision; decision deck 0 at every corner with equal
+       supplies and with vdd 1.32 V and vddd 1.08 V, extracted core (slow devices at 100 C: R39)
    * - R28
      - The disturbance row carries one column, while a row of the image decides together.
      - medium
@@ -253,8 +253,8 @@ schematics. Open items are listed in signoff/pending.
        from the decision deck with and without crossings (bench/decision_still.sp, the pixel stepped
        20 mV up after azo).
      - make kick-pair (measure/kick_pair.py, tests/test_kick_pair.py), at tt on the extracted core
-     - 0.698 uV on the bench's line within 5 clocks before to 10 after each crossing (0.865 uV
-       over the whole window, at the deck's 12 mV jumps); 125.7 uV for 640 columns deciding in one
+     - 0.823 uV on the bench's line within 5 clocks before to 10 after each crossing (1.047 uV
+       over the whole window, at the deck's 12 mV jumps); 148.2 uV for 640 columns deciding in one
        clock on the array's 17.84 pF line, an upper bound that exceeds the bench row's 100 uV.
        The review's 0.04 uV was not reproduced
    * - R29
@@ -275,8 +275,9 @@ schematics. Open items are listed in signoff/pending.
        the vcm step transient in a deck of its own, outside the rows; a virtual environment.
      - .ci/run prints its core-minutes and wall time
      - 169.5 core-minutes, 1547 s on 8 cores, before the model, its commands and the flow; 277.0
-       core-minutes, 2738 s with them (commit a0c4079; about 140 minutes on 2 cores, over the
-       120-minute limit; unmet, signoff/pending)
+       core-minutes, 2738 s with them (commit a0c4079); 368.8 core-minutes, 3533 s with the decision
+       rows of R39 (commit 91d8f08; about 185 minutes on 2 cores, over the 120-minute limit; unmet,
+       signoff/pending)
    * - R31
      - .ci/run installed into the system Python, which Debian refuses (PEP 668).
      - medium
@@ -308,7 +309,7 @@ schematics. Open items are listed in signoff/pending.
      - high
      - The other columns' ramp-side Cs hang on a copy of the ramp line, fed by the same generator.
      - bench/array_load.inc (rcopy); the decision deck
-     - ramp_disturbance 12.49 to 12.67 uV; decision_delay worst 356.8 ns (ss_cold)
+     - ramp_disturbance 12.47 to 12.89 uV; decision_delay worst 319.3 ns (ss_cold)
    * - R35
      - The counter reaches 62 of the 64 correction values.
      - high
@@ -337,7 +338,7 @@ schematics. Open items are listed in signoff/pending.
      - See R30; the transfer over mismatch seeds moved onto the model (3 transistor seeds at
        ff_hot in place of 5 at each corner); shorter block runs for the model.
      - .ci/run's printed core time
-     - 169.5 core-minutes without the model and the flow; 277.0 core-minutes with them and the model's linearity and fpn commands (clean-clone run of commit a0c4079; unmet, signoff/pending)
+     - 169.5 core-minutes without the model and the flow; 277.0 core-minutes with them and the model's linearity and fpn commands (clean-clone run of commit a0c4079); 368.8 with the decision rows of R39 (commit 91d8f08; unmet, signoff/pending)
    * - R38
      - One nominal reference phase makes every seed round alike in the planned fpn command.
      - medium
@@ -345,4 +346,11 @@ schematics. Open items are listed in signoff/pending.
        from hold runs at its seed (model/params.py).
      - fpn command: rows fixed_pattern_noise, fpn_shift (30 seeds at tt) and fpn_shift_corners (10
        at ss_cold and ff_hot)
-     - fixed_pattern_noise 0.414 LSB (sigma of 30 seeds at tt, aim 0.5); fpn_shift unmet at seed 26 (-2.03 LSB, R5/C1), fpn_shift_corners unmet at ff_hot on 3 of 10 seeds (0.543 to 0.566 LSB); both listed in signoff/pending
+     - fixed_pattern_noise 0.450 LSB (sigma of 30 seeds at tt, aim 0.5); fpn_shift -0.110 to 0.320 LSB, fpn_shift_corners 0.023 to 0.174 LSB (ss_cold) and -0.192 to 0.489 LSB (ff_hot)
+   * - R39
+     - With vdd above vddd, and on slow devices at 100 C, stage 2 was set late or never: no
+       decision within 600 ns.
+     - high
+     - Set gates level-shifted (R27).
+     - rows decision_delay_supplies_apart, decision_delay_slow_hot
+     - 263.0 to 356.8 ns; three setup rows pending

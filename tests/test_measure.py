@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import column, decision
+from measure import column, decision, sampling
 from measure.waves import MeasureError, read_records, read_wrdata
 
 PERIOD = 50e-9
@@ -176,3 +176,149 @@ def test_garbled_or_missing_line_record_fails(tmp_path, record):
     write_enable_case(tmp_path, first_valid=False, second_code=16, records=record)
     with pytest.raises(MeasureError):
         column.main(str(tmp_path))
+
+
+# ---- dec at the sampling edges (measure/sampling.py, decision deck) ----
+
+HALF = VDDD / 2
+
+
+def clock(time):
+    # rises at k*50 ns, falls at k*50 ns + 25 ns
+    return np.where((time % PERIOD) < PERIOD / 2, VDDD, 0.0)
+
+
+def step(time, at, rising=True):
+    high = time >= at
+    return np.where(high if rising else ~high, VDDD, 0.0)
+
+
+def test_setup_is_taken_at_the_rising_edge():
+    # dec rises at 738 ns, in the low phase from 725 ns: the rising edge at 750 ns takes it, 12 ns
+    # later (the falling edge at 775 ns would give 37 ns, the rising edge before it none)
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, 738e-9)
+    edges = sampling.rising_edges(time, clock(time), HALF)
+    edge = sampling.decision_edge(edges, time, dec, HALF, 400e-9, 1.5e-6)
+    assert edge == pytest.approx(750e-9, abs=0.2e-9)
+    assert sampling.setup_before(edge, time, dec, HALF) == pytest.approx(12e-9, abs=0.3e-9)
+
+
+def test_the_last_crossing_counts_after_a_glitch():
+    # dec rises at 730 ns, drops at 735 ns and rises for good at 748 ns: 2 ns of setup, not 20
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, 730e-9) - step(time, 735e-9) + step(time, 748e-9)
+    edges = sampling.rising_edges(time, clock(time), HALF)
+    edge = sampling.decision_edge(edges, time, dec, HALF, 400e-9, 1.5e-6)
+    assert sampling.setup_before(edge, time, dec, HALF) == pytest.approx(2e-9, abs=0.3e-9)
+
+
+def test_a_falling_dec_is_no_decision():
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, 738e-9, rising=False)
+    edges = sampling.rising_edges(time, clock(time), HALF)
+    with pytest.raises(MeasureError):
+        sampling.decision_edge(edges, time, dec, HALF, 400e-9, 1.5e-6)
+
+
+def test_dec_high_from_the_start_is_no_decision():
+    # high at every edge of the span: no edge reads low before one reads high
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, 100e-9)
+    edges = sampling.rising_edges(time, clock(time), HALF)
+    with pytest.raises(MeasureError):
+        sampling.decision_edge(edges, time, dec, HALF, 400e-9, 1.5e-6)
+
+
+@pytest.mark.parametrize("at, moves", [(760e-9, 1), (780e-9, 0), (745e-9, 0)])
+def test_moves_only_while_the_clock_is_high(at, moves):
+    # the clock is high from 750 to 775 ns
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, at)
+    assert sampling.moves_while_high(time, clock(time), dec, HALF, 400e-9, 1.5e-6) == moves
+
+
+def test_moves_count_each_phase_once():
+    # a glitch within the phase from 750 ns and a fall within the phase from 850 ns: two phases
+    time = np.arange(0, 2e-6, 0.25e-9)
+    dec = step(time, 738e-9) - step(time, 760e-9) + step(time, 765e-9) - step(time, 860e-9)
+    assert sampling.moves_while_high(time, clock(time), dec, HALF, 400e-9, 1.5e-6) == 2
+
+
+def write_line_case(folder, dec, records):
+    time = np.arange(0, 2e-6, 0.25e-9)
+    write_wrdata(folder / "column.dat", {"time": time, "clk": clock(time), "dec": dec(time)})
+    (folder / "run.log").write_text(f"levels vddd={VDDD}\n" + records)
+
+
+def test_each_conversion_in_order(tmp_path, capsys):
+    # the first conversion decides at 738 ns (12 ns before its edge), the second at 1449 ns
+    # (1 ns before the edge at 1450 ns) and moves again in the high phase from 1450 ns
+    def dec(time):
+        return (step(time, 738e-9) - step(time, 1030e-9) + step(time, 1449e-9)
+                - step(time, 1455e-9) + step(time, 1460e-9))
+    write_line_case(tmp_path, dec, "conversion line=1 signal=0 start=4e-07 stop=9e-07\n"
+                                   "conversion line=1 signal=1 start=1.2e-06 stop=1.8e-06\n")
+    sampling.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "dec_setup_ns") == [12.0, 1.0]
+    assert figures(out, "dec_moved_high") == [0, 1]
+
+
+@pytest.mark.parametrize("records", [
+    "conversion line=1 signal=0 start=4e-07\n",
+    "conversion line=1 signal=0 start=4e-07 stop=late\n",
+    "line vin=0.45\n",
+])
+def test_garbled_or_missing_conversion_record_fails(tmp_path, records):
+    write_line_case(tmp_path, lambda time: step(time, 738e-9), records)
+    with pytest.raises(MeasureError):
+        sampling.main(str(tmp_path))
+
+
+def test_missing_clock_fails(tmp_path):
+    time = np.arange(0, 2e-6, 0.25e-9)
+    write_wrdata(tmp_path / "column.dat", {"time": time, "dec": step(time, 738e-9)})
+    (tmp_path / "run.log").write_text(
+        f"levels vddd={VDDD}\nconversion line=1 signal=0 start=4e-07 stop=9e-07\n")
+    with pytest.raises(MeasureError):
+        sampling.main(str(tmp_path))
+
+
+# ---- the decision deck's figures ----
+
+def write_decision_case(folder, dec_times, records):
+    time = np.arange(0, 3e-6, 0.25e-9)
+    dec = np.zeros_like(time)
+    for up, down in dec_times:
+        dec += step(time, up) - step(time, down)
+    write_wrdata(folder / "decision.dat", {
+        "time": time, "clk": clock(time), "dec": dec, "ramp": np.full_like(time, 0.6),
+        "rref": np.full_like(time, 0.6), "i_vdd": np.full_like(time, 4e-6),
+        "i_vddd": np.full_like(time, 1e-6)})
+    (folder / "run.log").write_text(records + "window start=1e-07 stop=2.9e-06\n"
+                                    f"levels vdd=1.2 vddd={VDDD} period={PERIOD}\n")
+
+
+def test_decision_deck_setup_and_moves(tmp_path, capsys):
+    # crossing at 431.25 ns decided at 738 ns (edge 750 ns: 12 ns of setup); crossing at 1431.25 ns
+    # decided 0.5 ns after the edge at 1700 ns, so the edge at 1750 ns takes it with 49.5 ns and
+    # dec moved within a clock-high phase
+    write_decision_case(tmp_path, [(738e-9, 1230e-9), (1700.5e-9, 2530e-9)],
+                        "crossing at=4.3125e-07 end=1.1e-06\ncrossing at=1.43125e-06 end=2.1e-06\n")
+    decision.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "delay_ns") == pytest.approx([750 - 431.25, 1750 - 1431.25], abs=0.2)
+    assert figures(out, "dec_setup_ns") == pytest.approx([12.0, 49.5], abs=0.3)
+    assert figures(out, "dec_moved_high") == [1]
+
+
+def test_decision_deck_window_without_decision_prints_no_setup(tmp_path, capsys):
+    # the second window never sees dec high: its delay is the window's length, and no setup
+    write_decision_case(tmp_path, [(738e-9, 1230e-9)],
+                        "crossing at=4.3125e-07 end=1.1e-06\ncrossing at=1.43125e-06 end=2.1e-06\n")
+    decision.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert figures(out, "delay_ns") == pytest.approx([750 - 431.25, 2100 - 1431.25], abs=0.2)
+    assert figures(out, "dec_setup_ns") == pytest.approx([12.0], abs=0.3)
+    assert figures(out, "dec_moved_high") == [0]

@@ -15,8 +15,12 @@ The noise estimate (design review R22) and the latch deck, which holds the latch
 wholly on the schematic.
 
 Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors), ff_hot
-(ff, 1.32 V, 100 C, best-case). Both supplies move together at the corners; the project's rows with
-the supplies apart and the crossings in doc/crossings.md cover the rest of the ranges.
+(ff, 1.32 V, 100 C, best-case). Both supplies move together at the corners. The project's rows run
+the decision deck with vdd at 1.32 V and vddd at 1.08 V at each corner, where the worst decision
+delay is 275.5 ns (tt), 281.8 ns (ss_cold) and 263.0 ns (ff_hot), and on slow devices with
+worst-case passives at 100 C, where it is 356.8 ns with both supplies at 1.08 V and 319.3 ns with vdd
+at 1.32 V and vddd at 1.08 V. Those rows, the other rows with the supplies apart and the crossings
+in doc/crossings.md cover the rest of the ranges.
 
 ## Ports
 
@@ -39,14 +43,17 @@ rose (or after reset was released with en high), and en high since. The referenc
 corrects a residual offset above -32 LSB together with offset plus delay below +31 LSB: the ramp
 stands at its start level through cal's first decision, so a delay of d clocks only shows decisions
 on that level and the lower end belongs to the offset alone (tb/logic_tb.sv cases at both ends).
-With the worst decision delay of 7 clocks (356.8 ns, ss_cold) the offset may span -32 to about +24
-LSB; the residual offsets of 30 seeds stay within -1.73 to 2.35 mV (3.5 to 4.7 LSB) at every corner.
+With a decision delay of up to 7 clocks (319.3 ns at ss_cold, 356.8 ns on slow devices at 100 C) the
+offset may span -32 to about +24 LSB; the residual offsets of 30 seeds stay within -2.36 to 2.10 mV
+(4.7 and 4.2 LSB) at every corner.
 
 ## Timing
 
 One clock is 50 ns (20 MHz). The ramp steps at the rising clock edge; the latch resets while clk is
-high and decides when it falls; the counter samples dec at each rising edge. The line decks keep
-every rule below (bench/line.inc).
+high and decides when it falls; the counter samples dec at each rising edge, and dec holds while clk
+is high. The counter's input flop (sg13g2_dfrbp_1) needs at most 0.84 ns of setup, the largest entry
+of the kit's slow Liberty table (1.08 V, 125 C). The line decks keep every rule below
+(bench/line.inc).
 
 | rule | value | reason |
 |---|---|---|
@@ -69,41 +76,71 @@ assumed.
 |---|---|---|---|---|
 | column code error, 450 / 50 mV lines (LSB) | within 1.5 | 0 / 0 | 0 / 0 | 0 / 0 |
 | transfer error at 50 / 250 / 450 mV (LSB) | within 1.5 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| crossing shift between the conversions, 450 mV line (LSB) | within 0.5 (project) | -0.043 | -0.042 | -0.031 |
-| transfer error / crossing shift at 450 mV, 3 mismatch seeds (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.242 (worst of 3) |
-| model: worst corrected code error over 4095 inputs, quarter-LSB steps (LSB) | within 1.5 (project) | -1.00 | -1.00 | +0.75 |
-| model: INL / DNL, endpoint fit (LSB) | reported | 0.82 / 0.75 | 0.54 / 0.75 | 0.15 / 0.25 |
-| model: crossing shift of a whole-length 450 mV line, worst of 30 / 10 / 10 seeds (LSB) | within 0.5 (project) | -2.033 (seed 26; 29 seeds within -0.058 to 0.312) | 0.211 | 0.566 (3 seeds over 0.5) |
-| model: fixed-pattern noise at 450 mV, sigma of 30 seeds (LSB) | aim 0.5 | 0.414 | | |
-| model: mean decision delay against the transistors' (delay_misfit) | 1 | 0.125 | 0.125 | 0.375 |
-| whole-length 450 mV line, hold: code error / crossing shift (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.312 |
-| vaz and vrl error when the first az and azo fall (mV) | 1 (project) | 0.023 | 0.032 | 0.010 |
+| crossing shift between the conversions, 450 mV line (LSB) | within 0.5 (project) | -0.042 | -0.042 | -0.027 |
+| transfer error / crossing shift at 450 mV, 3 mismatch seeds (LSB) | within 1.5 / 0.5 (project) | | | 0 / -0.171 (worst of 3) |
+| transfer decks: dec before the sampling edge, worst of each run's two conversions (ns) | at least 0.84 (project) | 6.14 to 6.23 | 6.50 to 6.54 | 6.46 to 6.51 |
+| transfer decks: clock-high phases in which dec moved | 0 (project) | 0 | 0 | 0 |
+| model: worst corrected code error over 4095 inputs, quarter-LSB steps (LSB) | within 1.5 (project) | -0.75 | -1.00 | +0.75 |
+| model: INL / DNL, endpoint fit (LSB) | reported | 0.14 / 0.25 | 0.61 / 1.00 | 0.17 / 0.25 |
+| model: crossing shift of a whole-length 450 mV line, worst of 30 / 10 / 10 seeds (LSB) | within 0.5 (project) | 0.320 | 0.174 | 0.489 |
+| model: fixed-pattern noise at 450 mV, sigma of 30 seeds (LSB) | aim 0.5 | 0.450 | | |
+| model: mean decision delay against the transistors' (delay_misfit) | 1 | 0.5 | 0.5 | 0.5 |
+| whole-length 450 mV line, hold: code error / crossing shift (LSB) | within 1.5 / 0.5 (project) | | | 0 / 0.315 |
+| vaz and vrl error when the first az and azo fall (mV) | 1 (project) | 0.017 | 0.029 | 0.050 |
 | preamp gain, top / bottom of the input range | 8 to 20 | 12.14 / 12.29 | 14.00 / 14.05 | 10.59 / 10.79 |
 | preamp gain flatness over the range (%) | plan 1 | 1.22 | 0.41 | 1.92 |
-| decision delay, worst / mean of 8 (ns) | 500 | 300.5 / 278.6 | 356.8 / 334.9 | 263.0 / 241.1 |
-| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -1.67 / 2.18 | -1.41 / 1.94 | -1.73 / 2.35 |
-| ramp-line disturbance (uV) | 100 | 12.55 | 12.49 | 12.67 |
-| analog supply current variation across a decision (%) | aim 10 | 6.02 | 10.57 | 3.18 |
-| column power, preamp and latch (uW) | 10 at tt | 9.395 | 7.070 | 12.792 |
-| phase margin, worst of four loops at two loads each (deg) | 45 | 72.6 | 73.2 | 70.5 |
-| bias settling after enable / after a supply ramp (us) | 10 | 8.44 / 6.46 | 9.66 / 7.80 | 7.78 / 7.16 |
+| decision delay, worst / mean of 8 (ns) | 500 | 288.0 / 266.1 | 319.3 / 297.4 | 263.0 / 241.1 |
+| the same, vdd 1.32 V and vddd 1.08 V (ns) | 500 (project) | 275.5 / 253.6 | 281.8 / 259.9 | 263.0 / 241.1 |
+| decision deck: dec before the sampling edge, worst of 8 (ns) | at least 0.84 (project) | 2.27 | 1.99 | 0.91 |
+| the same, vdd 1.32 V and vddd 1.08 V (ns) | at least 0.84 (project) | 2.78 | 3.56 | 0.42, missed |
+| decision deck: clock-high phases in which dec moved, both supply cases | 0 (project) | 0 | 0 | 0 |
+| residual offset before correction, mean -/+ 3 sigma of 30 seeds (mV) | within 5 | -2.18 / 1.97 | -1.69 / 1.92 | -2.36 / 2.10 |
+| ramp-line disturbance (uV) | 100 | 12.65 | 12.47 | 12.89 |
+| analog supply current variation across a decision (%) | aim 10 | 3.11 | 5.41 | 2.23 |
+| column power, preamp and latch (uW) | 10 at tt | 8.823 | 6.522 | 12.353 |
+| phase margin, worst of four loops at two loads each (deg) | 45 | 72.7 | 73.4 | 70.5 |
+| bias settling after enable / after a supply ramp (us) | 10 | 8.51 / 9.04 | 9.65 / 9.10 | 9.05 / 9.80 |
+
+On slow devices with worst-case passives at 100 C (rows decision_delay_slow_hot,
+decision_setup_slow_hot and decision_dec_still_slow_hot) the decision deck reads:
+
+| supplies | delay, worst / mean of 8 (ns) | dec before the sampling edge, worst of 8 (ns) | clock-high phases in which dec moved |
+|---|---|---|---|
+| vdd 1.08 V, vddd 1.08 V | 356.8 / 334.9 | 0.60, missed | 1, missed |
+| vdd 1.32 V, vddd 1.08 V | 319.3 / 297.4 | 0.87 | 1, missed |
+
+The latch's second stage follows its first some 8.5 to 12.1 ns after the first stage's nodes stand
+0.2 V apart (scratch runs of the decision deck with those nodes saved). Of the deck's 8 crossings,
+spread over one clock and so over eighths of a step at the latch input, the one nearest the latch
+threshold leaves the first stage undecided until 13 to 16 ns into the 25 ns low phase there, so dec
+settles less than the flop's setup before the edge (0.42 ns at ff_hot with the supplies apart, 0.60
+ns on slow devices at 100 C) or just after it, in which case the next edge takes the decision. Those
+three rows are listed in signoff/pending. Every other decision of the decks settles 0.87 ns or more
+before its edge.
 
 The column power at ss_cold and ff_hot comes from the same decision runs; the specification sets it at
-tt only. The supply current variation misses its 10% aim at ss_cold (signoff/pending,
-doc/failures.md). Offsets are input-referred before the digital correction; code and transfer
+tt only. Offsets are input-referred before the digital correction; code and transfer
 errors are after it, quantization included. Inputs of whole LSBs hide a crossing shift of up to one
 LSB in the code, so the transfer and hold decks also print the shift itself (design review R26). The
 loops are the vcm regulator, the vaz driver and the vrl driver, each with the array's capacitors
 switched on and off, and the preamp's tail loop at both ends of the input range (bench cmloop). With
 vdd at 1.32 V and vddd at 1.08 V at ff_hot the preamp gain is 10.59 to 10.79 and the bias settles
-within 7.78 us. The latch deck (schematic latch) makes no wrong decision, and dec does not move while
-clk is high, with vdd at 1.32 V and vddd at 1.08 V at ff_hot nor with vdd at 1.08 V and vddd at
-1.32 V at ss_cold; those cases have not run on the extracted core.
+within 9.80 us. The latch deck (schematic latch) makes no wrong decision, and dec does not move while
+clk is high, with vdd at 1.32 V and vddd at 1.08 V at tt and ff_hot nor with vdd at 1.08 V and vddd at
+1.32 V at ss_cold; the decision deck runs the extracted core with vdd at 1.32 V and vddd at 1.08 V.
+Outside CI the latch deck ran over 30 mismatch seeds at each corner with each of the four
+combinations of vdd and vddd at 1.08 and 1.32 V (360 runs, schematic latch, on this tree): dec never
+moved while clk was high; the first stage's offset spread with a sigma of 5.7 to 5.8 mV at the latch
+input (about 0.5 mV at the pixel), and the deck's wrong decisions came only in seeds whose offset
+exceeds its 2.8 mV steps and 3 mV margin, more the larger the offset. The hysteresis stayed within
+0.54 mV except at ss_cold with vdd at 1.08 V, where 11 and 8 seeds of 30 (vddd at 1.08 and 1.32 V)
+read 0.87 to 2.88 mV at the latch input: the stage-1 nodes rest lowest there, and the reset device
+equalises them least.
 
 The whole-length line at ff_hot reads 0 LSB. Its bench prints what the held nodes did between the
-two crossings, 49.9 us apart, referred to the pixel: 129.2 uV on the gate nodes, 42.9 uV on the
-storage nodes and -16.3 uV else, 155.8 uV (0.312 LSB) in all. The windowed 450 mV lines, whose
-crossings are a few us apart, read -21.5 uV (tt), almost all of it outside the held nodes.
+two crossings, 49.9 us apart, referred to the pixel: 129.3 uV on the gate nodes, 45.5 uV on the
+storage nodes and -17.1 uV else, 157.6 uV (0.315 LSB) in all. The windowed 450 mV lines, whose
+crossings are a few us apart, read -20.9 uV (tt), almost all of it outside the held nodes.
 When the first az falls, the array's ramp line stands within 0.08 mV (tt), 0.20 mV (ss_cold) and
 0.15 mV (ff_hot) of its generator (column deck, array_ramp_settle_mv).
 
@@ -112,11 +149,12 @@ When the first az falls, the array's ramp line stands within 0.08 mV (tt), 0.20 
 The row ramp_disturbance holds one column on the bench's 5 pF line (12.55 uV at tt, most of it the
 column's linear loading of the deck's 12 mV jumps between windows). The part that follows the
 decisions comes from the decision deck run with and without crossings (bench/decision_still.sp
-steps the pixel 20 mV up after azo, so no window crosses; `make kick-pair`, tt, extracted core):
-0.698 uV peak within 5 clocks before to 10 clocks after each crossing. In the array that part adds
-up over the columns that decide together. Scaled by 640 columns and by the lines' capacitances
-(the bench's 5.02 pF against the array's 17.84 pF: 640 ramp-side Cs in series with gate nodes of
-about 20.2 fF, and 5 pF of wiring) it gives 125.7 uV if every column decided in the same clock.
+steps the pixel 20 mV up after azo, so no window crosses; `make kick-pair`, tt, extracted core, run
+on commit 503a09b): 0.823 uV peak within 5 clocks before to 10 clocks after each crossing. In the
+array that part adds up over the columns that decide together. Scaled by 640 columns and by the
+lines' capacitances (the bench's 5.02 pF against the array's 17.84 pF: 640 ramp-side Cs in series
+with gate nodes of about 20.2 fF, and 5 pF of wiring) it gives 148.2 uV if every column decided in
+the same clock.
 That is an upper bound above the bench row's 100 uV: the columns' residual offsets (sigma about
 0.64 mV at tt) spread their reference crossings over several clocks, and the kick drains through
 the line's 2 kOhm between clocks; no run of a spread array was made.
@@ -129,12 +167,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | term | kind | uVrms at the pixel |
 |---|---|---|
 | sampling capacitors' kT/C, both sides | frozen at az release | 52.8 |
-| preamp noise held on the storage capacitors | frozen at azo release | 46.8 |
+| preamp noise held on the storage capacitors | frozen at azo release | 46.7 |
 | storage switches' kT/C over the gain | frozen at azo release | 8.0 |
-| preamp noise during conversion | each decision | 65.1 |
-| latch first stage at the decision | each decision | 66.1 |
-| corrected code: sqrt(2) times the per-decision terms | | 131.3 (limit 200) |
-| one comparison: every term once | | 116.8 (limit 200) |
+| preamp noise during conversion | each decision | 65.0 |
+| latch first stage at the decision | each decision | 74.5 |
+| corrected code: sqrt(2) times the per-decision terms | | 139.8 (limit 200) |
+| one comparison: every term once | | 121.6 (limit 200) |
 
 The frozen terms are common to the reference and the signal conversion and cancel in the code, while
 the two decisions, about 50 us apart, are independent. The bench's own sources (pixel follower and
@@ -147,14 +185,17 @@ ramp line) add 70.5 uV, reported apart.
 layout/core.tcl draws the core from the kit's device generators: the preamp pair common-centroid
 (ABBA) with dummies, the loads and triode devices in matched pairs, the storage capacitors side by
 side, and the latch placed and routed mirror-symmetrically about the core's axis, with its input pair
-in mirrored halves with dummies. The reset gate rstb, which switches every clock on vdd, runs on the
-axis itself; the other clock nets run as mirrored pairs of trunks. Every switching net couples to
-both nodes of each differential pair within 0.1 fF. The pairs' own nets carry, in the extraction,
-inp 9.145 and inn 9.154 fF, outp 70.314 and outn 70.334 fF, lp and ln 14.306 fF each, and the latch's
-stage-1 nodes 17.235 and 17.237 fF; ck1 31.9 fF, ck2 29.4 fF and rstb 8.9 fF.
+in mirrored halves with dummies; the latch's set-gate coupling capacitors sit in the capacitor row
+beside the others. The reset gate rstb, which switches every clock on vdd, runs on the axis itself;
+the other clock nets run as mirrored pairs of trunks. Every clock and reset net couples to both
+stage-1 nodes and to both storage nodes within 0.02 fF. The pairs' own nets carry, in the
+extraction, inp 9.145 and inn 9.154 fF, outp 72.095 and outn 72.119 fF, lp 14.197 and ln 14.196 fF,
+the latch's stage-1 nodes 17.157 fF each and its set gates 11.733 and 11.627 fF; ck1 29.1 fF, ck2
+7.5 fF and rstb 9.4 fF. The set gates see stage 2's own nodes up to 0.34 fF apart (q and qb, which
+move only once a decision is taken) and vset 0.13 fF apart.
 `signoff run signoff/core.toml` passes DRC and LVS, and catches the planted crossed pair half; its
 row core_gain, the preamp gain through the extracted core, reads 12.14 to 12.29 at tt, 14.00 to
-14.05 at ss_cold and 10.59 to 10.79 at ff_hot. The core's bounding box is 20,785 um2. The sampling
+14.05 at ss_cold and 10.59 to 10.79 at ff_hot. The core's bounding box is 22,068 um2. The sampling
 capacitors (2 x 3 pF, about 2000 um2 each) and the bias are not drawn.
 
 ## Real-number model
@@ -174,32 +215,35 @@ clean-clone run named below (model, extracted core):
 |---|---|---|---|
 | a_p / a_n | 0.98557 / 0.98564 | 0.98708 / 0.98716 | 0.98350 / 0.98358 |
 | preamp gain A, top / bottom of the input range | 12.14 / 12.29 | 13.99 / 14.05 | 10.60 / 10.80 |
-| preamp tau, top / bottom (ns) | 155.1 / 157.2 | 189.7 / 191.4 | 129.6 / 131.5 |
-| preamp vos_p, top / bottom (uV) | -0.47 / -0.57 | 0.01 / -0.07 | -0.91 / -0.98 |
-| storage divider k_st | 0.9830 | 0.9828 | 0.9812 |
-| latch vos_l (mV) / t_l (ns) | -4.21 / 16.5 | -7.52 / 18.8 | -0.92 / 14.9 |
-| droop rates, gate / storage nodes (V/s) | 0.97 / 0.05 | 0.77 / 1.17 | 2.56 / 8.69 |
-| noise q_az / q_azo / n_k, rms (uV at the gate nodes / mV at the latch input) | 52.4 / 0.56 / 1.10 | 48.1 / 0.61 / 2.60 | 58.4 / 0.58 / 1.12 |
+| preamp tau, top / bottom (ns) | 156.0 / 158.0 | 190.4 / 192.1 | 130.4 / 132.3 |
+| preamp vos_p, top / bottom (uV) | -0.5 / -0.6 | 0.0 / -0.1 | -0.9 / -1.0 |
+| storage divider k_st | 0.9831 | 0.9833 | 0.9813 |
+| latch vos_l (mV) / t_l (ns) | -0.43 / 12.5 | -0.34 / 13.4 | -0.40 / 12.1 |
+| droop rates, gate / storage nodes (V/s) | 0.97 / 2.92 | 0.76 / -1.80 | 2.56 / 12.06 |
+| noise q_az / q_azo / n_k, rms (uV at the gate nodes / mV at the latch input) | 52.4 / 0.56 / 1.17 | 48.1 / 0.60 / 2.69 | 58.4 / 0.58 / 1.17 |
 
 The model command runs the decision deck's 8 crossings, spread over one clock period, on the
 model and on the transistors (bench/decision.sp inside the command), at each corner:
 
 | crossing | tt: model / transistors (ns) | ss_cold: model / transistors (ns) | ff_hot: model / transistors (ns) |
 |---|---|---|---|
-| 0 | 250.50 / 300.50 | 350.50 / 350.50 | 200.50 / 250.50 |
-| 1 | 294.25 / 294.20 | 344.25 / 344.20 | 244.25 / 244.20 |
-| 2 | 288.00 / 288.00 | 338.00 / 338.00 | 238.00 / 238.00 |
-| 3 | 281.75 / 281.80 | 331.75 / 331.80 | 231.75 / 231.80 |
-| 4 | 275.50 / 275.50 | 325.50 / 325.50 | 225.50 / 225.50 |
-| 5 | 269.25 / 269.30 | 319.25 / 319.30 | 219.25 / 219.30 |
-| 6 | 263.00 / 263.00 | 313.00 / 313.00 | 213.00 / 263.00 |
-| 7 | 256.75 / 256.80 | 306.75 / 356.80 | 206.75 / 256.80 |
-| mean | 272.37 / 278.64 | 328.62 / 334.89 | 222.37 / 241.14 |
-| delay_misfit (limit 1) | 0.125 | 0.125 | 0.375 |
+| 0 | 250.50 / 250.50 | 250.50 / 300.50 | 200.50 / 250.50 |
+| 1 | 244.25 / 244.20 | 294.25 / 294.20 | 194.25 / 244.20 |
+| 2 | 238.00 / 288.00 | 288.00 / 288.00 | 238.00 / 238.00 |
+| 3 | 231.75 / 281.80 | 281.75 / 281.80 | 231.75 / 231.80 |
+| 4 | 225.50 / 275.50 | 275.50 / 275.50 | 225.50 / 225.50 |
+| 5 | 219.25 / 269.30 | 269.25 / 319.30 | 219.25 / 219.30 |
+| 6 | 263.00 / 263.00 | 263.00 / 313.00 | 213.00 / 263.00 |
+| 7 | 256.75 / 256.80 | 256.75 / 306.80 | 206.75 / 256.80 |
+| mean | 241.12 / 266.14 | 272.37 / 297.39 | 216.12 / 241.14 |
+| delay_misfit (limit 1) | 0.5 | 0.5 | 0.5 |
 
-Per crossing the model follows the transistors to within a clock; where it decides one clock
-early, its latch threshold comes from a slow staircase, while the transistors' latch has a dead zone
-and hysteresis that depend on how the input moves (doc/failures.md). The droop rates do not move
+Per crossing the model follows the transistors to within a clock, and where they part the model
+decides one clock early, on four crossings of eight at every corner. Those crossings settle dec
+5.8 to 7.9 ns before their edges on the transistors, so the second stage's
+lag does not explain them; the cause was not traced for this latch. With the latch before it the
+model's threshold came from a slow staircase while the transistors' latch showed a dead zone and
+hysteresis that depend on how the input moves (doc/failures.md). The droop rates do not move
 the 8 delays: a scratch run of the model bench with the earlier, larger rates and with both set to
 zero gave the same 8 delays at every corner, the drift from az to those crossings staying under a
 step.
@@ -215,18 +259,20 @@ quantizations leave 0 to 0.75 LSB even with no shift.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst corrected code error over the sweep (LSB; row model_transfer, within 1.5) | -1.00 | -1.00 | +0.75 |
-| INL, endpoint fit (LSB) | 0.82 | 0.54 | 0.15 |
-| DNL (LSB) | 0.75 | 0.75 | 0.25 |
-| missing codes | 0 | 0 | 0 |
-| crossing shift of the 450 mV line (LSB) | 0.131 | 0.123 | 0.377 |
+| worst corrected code error over the sweep (LSB; row model_transfer, within 1.5) | -0.75 | -1.00 | +0.75 |
+| INL, endpoint fit (LSB) | 0.14 | 0.61 | 0.17 |
+| DNL (LSB) | 0.25 | 1.00 | 0.25 |
+| missing codes | 0 | 1 (code 283) | 0 |
+| crossing shift of the 450 mV line (LSB) | 0.154 | 0.101 | 0.409 |
 
-At tt the INL is one step in the transition levels near 91 mV: below it the codes of whole-LSB
-inputs read one low (code error -1), above it they read exact. The model's crossing shift grows
-with the input (the gate nodes' droop acts for longer before a later signal crossing) and passes
-the reference conversion's quantization boundary there, at the model's own nominal phase; the
-endpoint fit then leaves that step as 0.82 LSB of INL and one code 0.75 LSB narrow. At another
-reference phase the step moves or vanishes; each seed's own phase is what the fpn rows draw.
+At tt and ff_hot every whole-LSB input reads its own code and INL and DNL stay within a quarter-LSB
+step. At ss_cold the transition levels take one step near 141.6 mV: 141.5 mV reads 282 (code error
+-1) and 141.625 mV reads 284, so code 283 is missing and the endpoint fit leaves 0.61 LSB of INL.
+The model's crossing shift grows with the input (the gate nodes' droop acts for longer before a
+later signal crossing) and passes the reference conversion's quantization boundary there, at the
+model's own nominal phase; the latch before this one showed the same step at tt near 91 mV, one code
+0.75 LSB narrow (doc/failures.md). At another reference phase the step moves or vanishes; each
+seed's own phase is what the fpn rows draw.
 
 ![Model at tt: code error over the sweep, INL and DNL](linearity.png)
 
@@ -239,24 +285,22 @@ of a step below its staircase in both conversions.
 
 | figure | tt (30 seeds) | ss_cold (10) | ff_hot (10) |
 |---|---|---|---|
-| crossing shift, least / greatest (LSB; rows fpn_shift and fpn_shift_corners, within 0.5) | -2.033 / 0.312 | 0.017 / 0.211 | 0.233 / 0.566 |
-| seeds outside 0.5 LSB | 26 (-2.033) | none | 1 (0.566), 2 (0.543), 7 (0.543) |
-| code error: seeds at -1 / 0 / +1 / +2 LSB | 1 / 28 / 0 / 1 | 1 / 9 / 0 / 0 | 4 / 6 / 0 / 0 |
-| code error sigma (LSB; fixed_pattern_noise at tt, aim 0.5) | 0.414 | 0.316 | 0.516 |
+| crossing shift, least / greatest (LSB; rows fpn_shift and fpn_shift_corners, within 0.5) | -0.110 / 0.320 | 0.023 / 0.174 | -0.192 / 0.489 |
+| seeds outside 0.5 LSB | none | none | none |
+| code error: seeds at -1 / 0 / +1 / +2 LSB | 8 / 22 / 0 / 0 | 1 / 9 / 0 / 0 | 2 / 8 / 0 / 0 |
+| code error sigma (LSB; fixed_pattern_noise at tt, aim 0.5) | 0.450 | 0.316 | 0.422 |
 
 The transistors check the model's worst corner: rows transfer_mismatch and transfer_mismatch_shift
 run the transfer deck (a windowed 450 mV line) on 3 seeds at ff_hot: code error 0 LSB on all 3
-seeds, crossing shift 0.242, 0.073 and -0.036 LSB. The transfer deck draws its mismatch in its own
+seeds, crossing shift 0.009, 0.003 and -0.171 LSB. The transfer deck draws its mismatch in its own
 order of instances, so its seed 1 is not the fpn command's seed 1; the two are checked as
 distributions, not seed by seed.
 
-Two rows miss (signoff/pending, doc/failures.md). Seed 26 at tt reads a shift of -2.03 LSB and a
-code 2 LSB high: its preamp gain runs read 15.58 at the top of the input range and 20.11 at the
-bottom with an offset of -3.6 mV, so the offset stored at az and the one at the signal crossing
-differ by 14 mV at the preamp output, 1.4 LSB at the pixel (the second plan review's C1, at one seed
-in 30). At ff_hot three seeds of ten read 0.543 to 0.566 LSB, over the 0.5 LSB row; the model's
-nominal whole-length line there reads 0.377 LSB against the transistors' 0.312 (row
-hold_shift_ff_hot), so part of that may be the model's. Neither has had a design attempt yet.
+The fast hot corner comes closest to the fpn rows' half LSB (seed 8, 0.489 LSB); the model's nominal
+whole-length line there reads 0.409 LSB against the transistors' 0.315 (row hold_shift_ff_hot), so
+part of that may be the model's. The crossing is read over the 8 clocks before the decision and the
+4 after it, since some seeds' latch offsets (13 to 16 mV at samples 8 and 21) trip the latch some
+clocks before lp - ln passes zero (doc/failures.md).
 
 ## Counter
 
@@ -291,10 +335,10 @@ the 767-clock cases (fault guard_short).
 
 | part | area (um2) | source |
 |---|---|---|
-| core (preamp, storage capacitors, latch), bounding box of the drawn layout | 20,785 | signoff/core.toml |
+| core (preamp, storage capacitors, latch), bounding box of the drawn layout | 22,068 | signoff/core.toml |
 | sampling capacitors, two cap_cmim plates of 44.7 x 44.7 um | 3,996 | circuit/sampler.spice (not drawn) |
 | counter, standard cells | 4,447 | the flow |
-| column, the sum of the three (the sampler's switches, the wiring between the parts and the column's share of the bias not included) | 29,228 | |
+| column, the sum of the three (the sampler's switches, the wiring between the parts and the column's share of the bias not included) | 30,511 | |
 
 ## Plots
 
@@ -310,16 +354,13 @@ doc/plots.py makes all three plots (`make plots`) from the tt runs of the run na
 
 ## Source of the figures
 
-The clean-clone run of `.ci/run` on commit a0c4079 on 8 cores (2738 s, 277.0 core-minutes, SIGNOFF
-PASS on signoff/core.toml and SIGNOFF OPEN on signoff/groundquiet.toml, its open rows those in
+The clean-clone run of `.ci/run` on commit 91d8f08 on 8 cores (3533 s, 368.8 core-minutes, of which its last
+11 minutes shared the machine with a scratch run of the latch deck; SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/groundquiet.toml, its open rows those in
 signoff/pending) gave every figure in this datasheet unless another run is named: the model's, the
-linearity and fpn commands', the logic bench's, the flow's, the transfer over seeds at ff_hot and the
-planted faults (all four caught), and again the figures of the transistor benches, which read as in
-the runs of commits d68365b and 5b135db to the printed digits. The run of commit 45d485d before it
-(2766 s, 278.6 core-minutes) gave the same values in every row and ended SIGNOFF FAIL on the guard
-fault alone, which its logic bench reported as a run that could not run (doc/failures.md). The core's
-figures come from `signoff run signoff/core.toml` in the same run. The plots come from that run's tt
-folders (doc/plots.py, run on the run's build folder); doc/core_layout.png from `make layout-png`.
-Earlier runs: commit 60c2024 (1603 s, 179.9 core-minutes) and d68365b (1547 s, 169.5), before the
-model and the flow; 5b135db (2411 s, 246.8), with the model's delay command and the flow. The
+linearity and fpn commands', the logic bench's, the flow's, the transfer over seeds at ff_hot, the
+planted faults (all four caught) and the transistor benches'. The run of commit 73b407b before it
+(3067 s, 317.6 core-minutes) gave the same figures in every transistor row; its fpn command could
+not read four samples (doc/failures.md), which commit 503a09b mended. The core's figures come from
+`signoff run signoff/core.toml` in the same run. The plots come from that run's tt folders
+(doc/plots.py, run on the run's build folder); doc/core_layout.png from `make layout-png`. The
 core-minutes are over the project's 200 (signoff/pending, doc/failures.md).

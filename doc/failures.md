@@ -612,8 +612,11 @@ seeds). (3) The offset deck, the largest share (90 locked runs, 51 s each here a
 noted above; 6309 accepted time points in 4.3 us, 92% of the time in device loads, `rusage all`
 on sample 1 at tt), was profiled only: no new cut was tried, and the earlier attempts above (az
 0.5 us, twice the slope, reltol) stand rejected. Result: 277.0 core-minutes, 2738 s on 8 cores, in
-the clean-clone run of commit a0c4079, still over the 200. The figure of the final clean-clone run is in the datasheet and in
-signoff/pending.
+the clean-clone run of commit a0c4079, still over the 200. The decision deck's rows with the
+supplies apart and on slow devices at 100 C added five runs of about 5 core-minutes each: 317.6
+core-minutes (3067 s) for commit 73b407b and 368.8 (3533 s, its last 11 minutes beside a scratch
+run of the latch deck) for commit 91d8f08. The figure of the final clean-clone run is in the
+datasheet and in signoff/pending.
 
 ## The correction range's lower end belongs to the offset alone
 Seen: tb/logic_tb.sv with the model's offset and delay as stimulus (make logic-model, cases under
@@ -737,7 +740,8 @@ read 510 for its first line and exact codes after it, and one from 256.0 mV read
 Whether the model's start (its state before the first az) or the counter's first line after reset
 causes it was not run apart.
 Fix: none yet. The point is inside row model_transfer's limit (-1 LSB) and adds 0.25 LSB to the DNL
-at codes 511 and 512; the datasheet's INL and DNL at tt are set by the step near 91 mV instead.
+at codes 511 and 512; the INL and DNL at tt were set by the step near 91 mV instead (the latch of
+that run).
 
 ## The guard fault read as a bench that could not run
 Seen: the clean-clone run of commit 45d485d: "fail guard_short: no item of spec:logic_bench went from
@@ -754,10 +758,11 @@ with failures = 2, logic-model status 2, and a garbled parameter file status 2.
 Seen: the decision deck (extracted core, bias block, array load) read no decision in any of its 8
 windows at tt with vdd 1.32 V and vddd 1.08 V (delay_ns 556.3 to 600, the windows' lengths). With
 equal supplies at tt dec settled only 0.07 to 3.47 ns before the sampling edge and crossed half of
-vddd in 2 clock-high phases after its decisions (dec_setup_ns and dec_moved_high of measure/decision.py, run on that
-latch). On the scratch latch deck below, ss devices at 100 C with the same supplies left stage 2
-behind stage 1 in 70 of 160 evaluations, and 3 with both supplies at 1.08 V. No row held these cases: the corners move both supplies together, the latch
-deck drives lp and ln from ideal sources, and its supplies-apart rows ran at ff_hot alone.
+vddd in 2 clock-high phases after its decisions (dec_setup_ns and dec_moved_high of
+measure/decision.py, run on that latch). On the scratch latch deck below, ss devices at 100 C with
+the same supplies left stage 2 behind stage 1 in 70 of 160 evaluations, and 3 with both supplies at
+1.08 V. No row held these cases: the corners move both supplies together, the latch deck drives lp
+and ln from ideal sources, and its supplies-apart rows ran at ff_hot alone.
 Cause: stage 2's PMOS set devices had their gates on stage 1's nodes, which rest one |Vgs| below
 vdd, while their sources sit on vddd. With vdd above vddd the falling node had to fall 0.4 to 0.5 V
 before a set device beat its 0.75 uA foot. After stage 1 decides, that node slews at about half of
@@ -775,7 +780,7 @@ of the decision deck on the extracted core with the latch's inner nodes saved:
    0.75 uA foot alone pulls the falling stage-2 node down past about 20 fF, 13 fF of it wiring.
 2. Feet 1.5 uA, replica 0.2 uA, coupling capacitors 25 fF and the stage-1 capacitors removed (at
    10 fF decisions of a few mV were still late at ss, 100 C; the noise estimate rose from 131.3 to
-   145.6 uVrms): every window decided, worst of 8 within 263.0 to 356.8 ns. One case then failed:
+   145.6 uVrms in a scratch run): every window decided, worst of 8 within 263.0 to 356.8 ns. One case then failed:
    a late decision at ss_cold (vdd 1.32 V, vddd 1.08 V) was undone within the clock-high phase,
    since the set-gate switch pulled the rising node's gate to vset before stage 1 reset and
    stage 1's return then pushed it 0.1 V below vset. Weak switches (0.3u/1u) mend it: each gate
@@ -789,12 +794,12 @@ of the decision deck on the extracted core with the latch's inner nodes saved:
    dummies were taken out again.
 Fix: attempt 2 with the weak switches. Decision delay, worst of 8 crossings, 263.0 to 356.8 ns over
 the eight cases (figures in doc/datasheet.md). What is left: stage 2 follows stage 1 8.5 to 12.1 ns
-after its nodes stand 0.2 V apart, so a crossing whose latch input lies within a fraction of a millivolt of the
-threshold, which stage 1 decides only 13 to 16 ns into the low phase, reaches dec within the setup
-time of the next edge or just after it. Of the 8 crossings, which are spread over one clock and so
-over 1/8-LSB steps of the latch input, one does so at ff_hot with vdd 1.32 V and vddd 1.08 V
-(0.42 ns) and one on slow devices at 100 C in each supply case (0.60 ns, and a crossing 0.5 to
-0.6 ns after an edge); rows decision_setup_apart, decision_setup_slow_hot and
+after its nodes stand 0.2 V apart, so a crossing whose latch input lies within a fraction of a
+millivolt of the threshold, which stage 1 decides only 13 to 16 ns into the low phase, reaches dec
+within the setup time of the next edge or just after it. Of the 8 crossings, which are spread over
+one clock and so over 1/8-LSB steps of the latch input, one does so at ff_hot with vdd 1.32 V and
+vddd 1.08 V (0.42 ns) and one on slow devices at 100 C in each supply case (0.60 ns, and a crossing
+0.5 to 0.6 ns after an edge); rows decision_setup_apart, decision_setup_slow_hot and
 decision_dec_still_slow_hot are listed in signoff/pending.
 
 ## The model's crossing went unread on mismatch samples with a large latch offset
@@ -810,3 +815,13 @@ for the transistor decks, by measure/hold.py. On the run's own transfer and hold
 then prints the same shifts to the printed digits. The fpn command over all 50 samples (scratch run
 of this tree) then read every sample: fpn_shift -0.110 to 0.320 LSB, fpn_shift_corners 0.023 to 0.174
 LSB at ss_cold and -0.192 to 0.489 LSB at ff_hot, fixed_pattern_noise 0.450 LSB.
+
+## The model's sweep misses code 283 at ss_cold
+Seen: the linearity command at ss_cold on this tree (scratch run with the crossing read over 4
+clocks after the decision): 141.5 mV reads 282 and 141.625 mV reads 284, so code 283 is missing
+(DNL -1, INL 0.61 LSB, worst code error -1 LSB, within row model_transfer); tt and ff_hot have no
+missing code.
+Cause: as the step near 91 mV at tt with the latch before: the model's crossing shift grows with
+the input and passes the reference conversion's quantization boundary at the model's nominal
+phase; with this latch's parameters at ss_cold the step is a whole code wide. Not run apart further.
+Fix: none; reported in doc/datasheet.md.
